@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* gain.sp - chain gain, floating diffusion to pixel output
+* ----------------------------------------------------------------------------
+
+* Pixel 00 stays dark and pixel 10, on the same column, gets a charge that
+* moves FD by about 100 mV. FD volts are read at the ends of the two samples.
+
+.param q00=0 q01=0 q10=0.15f q11=0 drst=0 rip=0 rphase=0
+.include $ROOT/benches/models/pixel_phase.sp
+
+.control
+tran 5n 15.6u
+
+meas tran fd_rst_dark  find v(xtile.x00.fd) at=5.70u
+meas tran fd_sig_dark  find v(xtile.x00.fd) at=7.46u
+meas tran fd_rst_lit   find v(xtile.x10.fd) at=5.70u
+meas tran fd_sig_lit   find v(xtile.x10.fd) at=7.46u
+meas tran out_dark     find v(col0) at=11.40u
+meas tran out_lit      find v(col0) at=15.40u
+meas tran vref_level   find v(vref) at=11.40u
+.endc
+.end

@@ -1,0 +1,35 @@
+* ----------------------------------------------------------------------------
+* line_drivers.sp - kit standard-cell drivers for the control lines
+* ----------------------------------------------------------------------------
+
+* The bridges swing to {vpix} or {vdd}, which must equal the rail of the cell
+* they feed, so that no cell input rests between its rails.
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ---------------------------------------------------------------- bridges
+
+.model pixel_bridge  dac_bridge (out_low=0 out_high={vpix} out_undef={vpix/2}
++                                t_rise=1n t_fall=1n)
+.model column_bridge dac_bridge (out_low=0 out_high={vdd}  out_undef={vdd/2}
++                                t_rise=1n t_fall=1n)
+
+* ---------------------------------------------------------------- pixel lines
+
+.subckt pixel_driver D LINE VDRVP VSS
+abridge [D] [in] pixel_bridge
+xcell in VSS VSS VDRVP VDRVP LINE sky130_fd_sc_hd__buf_4
+.ends pixel_driver
+
+* DRAIN idles high, so its line is driven from drain_low through an inverter.
+.subckt pixel_driver_inverting D LINE VDRVP VSS
+abridge [D] [in] pixel_bridge
+xcell in VSS VSS VDRVP VDRVP LINE sky130_fd_sc_hd__inv_4
+.ends pixel_driver_inverting
+
+* ---------------------------------------------------------------- column lines
+
+.subckt column_driver D LINE VDRVA VSS
+abridge [D] [in] column_bridge
+xcell in VSS VSS VDRVA VDRVA LINE sky130_fd_sc_hd__buf_4
+.ends column_driver

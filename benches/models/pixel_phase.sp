@@ -1,0 +1,67 @@
+* ----------------------------------------------------------------------------
+* pixel_phase.sp - tile, sinks and one global phase with two row reads
+* ----------------------------------------------------------------------------
+
+* Each deck sets q00 q01 q10 q11 (charge per pixel), drst (RST rail above
+* VPIX), rip and rphase (VPIX ripple) before including this file.
+
+* ---------------------------------------------------------------- timing, us
+* photodiode reset 0.02-1.02, light 1.2-2.9, FD reset 3.0-3.5,
+* reset sample 3.52-5.72 with DRAIN low to 3.72, transfer under precharge
+* 5.76-6.44 with TX 5.8-6.3, signal sample to 7.48, row 0 read 7.56-11.5,
+* row 1 read 11.56-15.5
+.param edge=2n
+.param t_fdr=5.70u t_sig=7.46u t_row0=11.40u t_row1=15.40u
+
+* ---------------------------------------------------------------- supplies
+Vpix    vpix_s  0 SIN({vpix} {rip} 1meg 0 0 {rphase})
+Rpix    vpix_s  vpix 0.5
+Vclamp  vcl_s   0 1.40
+Rclamp  vcl_s   vcl 10
+Vcs     vcs_s   0 1.20
+Rcs     vcs_s   vcs 100
+Vrstr   rstrail 0 {vpix+drst}
+Iibias  vpix    ibias 2u
+
+* ---------------------------------------------------------------- line shapes
+Vs_rst  s_rst  0 PWL(0 0 20n 0 {20n+edge} 1 1.02u 1 {1.02u+edge} 0 3.0u 0 {3.0u+edge} 1 3.5u 1 {3.5u+edge} 0)
+Vs_tx   s_tx   0 PWL(0 0 20n 0 {20n+edge} 1 1.02u 1 {1.02u+edge} 0 5.8u 0 {5.8u+edge} 1 6.3u 1 {6.3u+edge} 0)
+Vs_dr   s_dr   0 PWL(0 1 3.52u 1 {3.52u+edge} 0 3.72u 0 {3.72u+edge} 1 5.76u 1 {5.76u+edge} 0 6.44u 0 {6.44u+edge} 1)
+Vs_sam  s_sam  0 PWL(0 0 3.52u 0 {3.52u+edge} 1 7.48u 1 {7.48u+edge} 0)
+Vs_calb s_calb 0 PWL(0 1 3.52u 1 {3.52u+edge} 0 5.72u 0 {5.72u+edge} 1)
+Vs_sel0 s_sel0 0 PWL(0 0 7.56u 0 {7.56u+edge} 1 11.5u 1 {11.5u+edge} 0)
+Vs_sel1 s_sel1 0 PWL(0 0 11.56u 0 {11.56u+edge} 1 15.5u 1 {15.5u+edge} 0)
+
+* ---------------------------------------------------------------- line drivers
+* Drivers swing from VSS to their rail (VPIX, ripple included) behind 1 kohm.
+Brst    rst_d  0 V = v(rstrail)*v(s_rst)
+Btx     tx_d   0 V = v(vpix)*v(s_tx)
+Bdr     dr_d   0 V = v(vpix)*v(s_dr)
+Bsam    sam_d  0 V = v(vpix)*v(s_sam)
+Bcalb   calb_d 0 V = v(vpix)*v(s_calb)
+Bsel0   sel0_d 0 V = v(vpix)*v(s_sel0)
+Bsel1   sel1_d 0 V = v(vpix)*v(s_sel1)
+Rrst    rst_d  rst    1k
+Rtx     tx_d   tx     1k
+Rdr     dr_d   drain  1k
+Rsam    sam_d  sample 1k
+Rcalb   calb_d calb   1k
+Rsel0   sel0_d sel0   1k
+Rsel1   sel1_d sel1   1k
+
+* ---------------------------------------------------------------- photodiodes
+.include $ROOT/benches/models/ppd.sp
+Xpd00 pd00 0 ppd q={q00} ton=1.2u toff=2.9u
+Xpd01 pd01 0 ppd q={q01} ton=1.2u toff=2.9u
+Xpd10 pd10 0 ppd q={q10} ton=1.2u toff=2.9u
+Xpd11 pd11 0 ppd q={q11} ton=1.2u toff=2.9u
+
+* ---------------------------------------------------------------- tile and column
+Xtile pd00 pd01 pd10 pd11 rst tx drain sample calb vcl sel0 sel1 col0 col1 vpix 0 pixel_tile
+Xsink col0 col1 vref vcl ibias vpix 0 column_sinks
+
+* array column line and the amplifier's Cs in its sampling phase
+Ccol0 col0 0 1.5p
+Ccol1 col1 0 1.5p
+Xcs0  vcs  col0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Xcs1  vcs  col1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -1,0 +1,86 @@
+* ----------------------------------------------------------------------------
+* swing.sp - linear swing at the pixel output
+* ----------------------------------------------------------------------------
+
+* Twelve charge levels from dark to about three times full scale, all on
+* pixel 10 so that one pixel's offsets stay put. Each level prints its
+* charge and the settled column level.
+
+.param q00=0 q01=0 q10=0 q11=0 drst=0 rip=0 rphase=0
+.include $ROOT/benches/models/pixel_phase.sp
+
+.control
+alterparam q10=0f
+reset
+tran 5n 15.6u
+meas tran out_00 find v(col0) at=15.40u
+echo "charge_00 = 0e-15"
+
+alterparam q10=0.05f
+reset
+tran 5n 15.6u
+meas tran out_01 find v(col0) at=15.40u
+echo "charge_01 = 0.05e-15"
+
+alterparam q10=0.1f
+reset
+tran 5n 15.6u
+meas tran out_02 find v(col0) at=15.40u
+echo "charge_02 = 0.1e-15"
+
+alterparam q10=0.15f
+reset
+tran 5n 15.6u
+meas tran out_03 find v(col0) at=15.40u
+echo "charge_03 = 0.15e-15"
+
+alterparam q10=0.2f
+reset
+tran 5n 15.6u
+meas tran out_04 find v(col0) at=15.40u
+echo "charge_04 = 0.2e-15"
+
+alterparam q10=0.28f
+reset
+tran 5n 15.6u
+meas tran out_05 find v(col0) at=15.40u
+echo "charge_05 = 0.28e-15"
+
+alterparam q10=0.36f
+reset
+tran 5n 15.6u
+meas tran out_06 find v(col0) at=15.40u
+echo "charge_06 = 0.36e-15"
+
+alterparam q10=0.45f
+reset
+tran 5n 15.6u
+meas tran out_07 find v(col0) at=15.40u
+echo "charge_07 = 0.45e-15"
+
+alterparam q10=0.6f
+reset
+tran 5n 15.6u
+meas tran out_08 find v(col0) at=15.40u
+echo "charge_08 = 0.6e-15"
+
+alterparam q10=0.8f
+reset
+tran 5n 15.6u
+meas tran out_09 find v(col0) at=15.40u
+echo "charge_09 = 0.8e-15"
+
+alterparam q10=1.1f
+reset
+tran 5n 15.6u
+meas tran out_10 find v(col0) at=15.40u
+echo "charge_10 = 1.1e-15"
+
+alterparam q10=1.45f
+reset
+tran 5n 15.6u
+meas tran out_11 find v(col0) at=15.40u
+echo "charge_11 = 1.45e-15"
+
+.endc
+.end

@@ -1,0 +1,237 @@
+// ----------------------------------------------------------------------------
+// row_sequencer.sv - global shutter row timing
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+// Durations are in clock ticks (20 ns at 50 MHz).
+module row_sequencer #(
+    parameter int ROWS             = 2,
+    parameter int T_PD_RESET       = 50,
+    parameter int T_INT            = 100,
+    parameter int T_FD_RESET       = 25,
+    parameter int T_PRECHARGE      = 10,
+    parameter int T_RESET_SAMPLE   = 100,
+    parameter int T_TRANSFER_SETUP = 5,
+    parameter int T_TRANSFER       = 25,
+    parameter int T_TRANSFER_HOLD  = 5,
+    parameter int T_SIGNAL_SAMPLE  = 52,
+    parameter int T_ROW            = 200,
+    parameter int T_AUTOZERO       = 100,
+    parameter int T_ROW_GAP        = 3
+) (
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            start,
+    output logic            rst,
+    output logic            tx,
+    output logic            drain_low,
+    output logic            sample,
+    output logic            calb,
+    output logic [ROWS-1:0] sel,
+    output logic            az,
+    output logic            amp,
+    output logic            sht,
+    output logic            shb,
+    output logic            done
+);
+
+    // ------------------------------------------------------------------------
+    // Schedule
+    // ------------------------------------------------------------------------
+
+    // global phase, ticks from the FD reset
+    localparam int SAMPLE_ON     = T_FD_RESET + 1;
+    localparam int PRECHARGE_END = SAMPLE_ON + T_PRECHARGE;
+    localparam int CLAMP_OFF     = PRECHARGE_END + T_RESET_SAMPLE;
+    localparam int TRANSFER_ON   = CLAMP_OFF + 1;
+    localparam int TX_ON         = TRANSFER_ON + T_TRANSFER_SETUP;
+    localparam int TX_OFF        = TX_ON + T_TRANSFER;
+    localparam int TRANSFER_OFF  = TX_OFF + T_TRANSFER_HOLD;
+    localparam int SAMPLE_OFF    = TRANSFER_OFF + T_SIGNAL_SAMPLE;
+    localparam int GLOBAL_TICKS  = SAMPLE_OFF + T_ROW_GAP;
+
+    // row slot, ticks from the slot start; photodiode reset edges fall on tick 0
+    localparam int SEL_ON        = T_ROW_GAP;
+    localparam int AZ_ON         = SEL_ON + 1;
+    localparam int AZ_OFF        = AZ_ON + T_AUTOZERO;
+    localparam int AMP_ON        = AZ_OFF + 1;
+    localparam int SHT_ON        = AMP_ON + 1;
+    localparam int SEL_OFF       = T_ROW - T_ROW_GAP;
+    localparam int AMP_OFF       = SEL_OFF - 1;
+    localparam int SHB_ON        = AMP_OFF - 1;
+    localparam int SHT_OFF       = SHB_ON - 1;
+    localparam int SHB_OFF       = SHT_OFF - 1;
+
+    // The next frame's photodiode reset rises in the last row gap that still
+    // leaves T_INT between its fall one slot later and the end of the read.
+    localparam int EXPOSED_ROWS  = (T_INT + T_ROW - 1) / T_ROW;
+    localparam int RISE_ROW      = ROWS - EXPOSED_ROWS - 1;
+
+    localparam int TICK_MAX      = (GLOBAL_TICKS > T_ROW) ? GLOBAL_TICKS : T_ROW;
+    localparam int COUNT_MAX     = (T_INT > T_PD_RESET) ? T_INT : T_PD_RESET;
+    localparam int TICK_BITS     = $clog2(TICK_MAX + 1);
+    localparam int COUNT_BITS    = $clog2(COUNT_MAX + 1);
+    localparam int ROW_BITS      = (ROWS > 1) ? $clog2(ROWS) : 1;
+
+    // ------------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------------
+
+    typedef enum logic [1:0] {IDLE, EXPOSE, GLOBAL, READ} phase_t;
+    typedef enum logic [1:0] {SHUTTER_IDLE, SHUTTER_RESET, SHUTTER_OPEN} shutter_t;
+
+    phase_t                phase, phase_next;
+    shutter_t              shutter, shutter_next;
+    logic [TICK_BITS-1:0]  tick, tick_next;
+    logic [ROW_BITS-1:0]   row, row_next;
+    logic [COUNT_BITS-1:0] count, count_next;
+    logic                  frame_end, gap_next;
+
+    // phase sequence
+    always_comb begin
+        phase_next = phase;
+        tick_next  = tick + 1'b1;
+        row_next   = row;
+        frame_end  = 1'b0;
+
+        case (phase)
+            IDLE: begin
+                tick_next = '0;
+                if (start)
+                    phase_next = EXPOSE;
+            end
+
+            EXPOSE: begin
+                tick_next = '0;
+                if (shutter == SHUTTER_OPEN && int'(count) + 1 >= T_INT)
+                    phase_next = GLOBAL;
+            end
+
+            GLOBAL: begin
+                if (int'(tick) == GLOBAL_TICKS - 1) begin
+                    phase_next = READ;
+                    tick_next  = '0;
+                    row_next   = '0;
+                end
+            end
+
+            READ: begin
+                if (int'(tick) == T_ROW - 1) begin
+                    tick_next = '0;
+                    if (int'(row) == ROWS - 1) begin
+                        frame_end  = 1'b1;
+                        phase_next = IDLE;
+                        if (start)
+                            phase_next = EXPOSE;
+                    end else begin
+                        row_next = row + 1'b1;
+                    end
+                end
+            end
+
+            default: phase_next = IDLE;
+        endcase
+    end
+
+    // photodiode reset and exposure count
+    assign gap_next = (phase_next == READ && tick_next == '0) || phase_next == EXPOSE;
+
+    always_comb begin
+        shutter_next = shutter;
+        count_next   = (int'(count) == COUNT_MAX) ? count : count + 1'b1;
+
+        case (shutter)
+            SHUTTER_IDLE: begin
+                if (gap_next && (phase_next == EXPOSE || (start && int'(row_next) >= RISE_ROW))) begin
+                    shutter_next = SHUTTER_RESET;
+                    count_next   = '0;
+                end
+            end
+
+            SHUTTER_RESET: begin
+                if (gap_next && int'(count) + 1 >= T_PD_RESET) begin
+                    shutter_next = SHUTTER_OPEN;
+                    count_next   = '0;
+                end
+            end
+
+            default: ;
+        endcase
+
+        // the transfer ends the exposure; a stopped sequence drops it
+        if (phase_next == GLOBAL || phase_next == IDLE)
+            shutter_next = SHUTTER_IDLE;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase   <= IDLE;
+            shutter <= SHUTTER_IDLE;
+            tick    <= '0;
+            row     <= '0;
+            count   <= '0;
+        end else begin
+            phase   <= phase_next;
+            shutter <= shutter_next;
+            tick    <= tick_next;
+            row     <= row_next;
+            count   <= count_next;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Outputs
+    // ------------------------------------------------------------------------
+
+    // Outputs are decoded from the next state and registered, so every edge
+    // leaves a flop on the clock edge that starts its tick.
+    function automatic logic in_window(input int value, input int first, input int last);
+        return value >= first && value < last;
+    endfunction
+
+    logic            global_next, read_next, shutter_reset_next;
+    int              at;
+    logic [ROWS-1:0] sel_next;
+
+    assign global_next        = phase_next == GLOBAL;
+    assign read_next          = phase_next == READ;
+    assign shutter_reset_next = shutter_next == SHUTTER_RESET;
+    assign at                 = int'(tick_next);
+
+    always_comb begin
+        sel_next = '0;
+        if (read_next && in_window(at, SEL_ON, SEL_OFF))
+            sel_next[row_next] = 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rst       <= 1'b0;
+            tx        <= 1'b0;
+            drain_low <= 1'b0;
+            sample    <= 1'b0;
+            calb      <= 1'b1;
+            sel       <= '0;
+            az        <= 1'b0;
+            amp       <= 1'b0;
+            sht       <= 1'b0;
+            shb       <= 1'b1;
+            done      <= 1'b0;
+        end else begin
+            rst       <= shutter_reset_next || (global_next && at < T_FD_RESET);
+            tx        <= shutter_reset_next || (global_next && in_window(at, TX_ON, TX_OFF));
+            drain_low <= global_next && (in_window(at, SAMPLE_ON, PRECHARGE_END) ||
+                                         in_window(at, TRANSFER_ON, TRANSFER_OFF));
+            sample    <= global_next && in_window(at, SAMPLE_ON, SAMPLE_OFF);
+            calb      <= !(global_next && in_window(at, SAMPLE_ON, CLAMP_OFF));
+            sel       <= sel_next;
+            az        <= read_next && in_window(at, AZ_ON, AZ_OFF);
+            amp       <= read_next && in_window(at, AMP_ON, AMP_OFF);
+            sht       <= read_next && in_window(at, SHT_ON, SHT_OFF);
+            shb       <= !(read_next && in_window(at, SHB_OFF, SHB_ON));
+            done      <= frame_end;
+        end
+    end
+
+endmodule
