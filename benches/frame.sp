@@ -58,10 +58,12 @@ Cadc0 shout0 0 0.2p
 Cadc1 shout1 0 0.2p
 
 .control
+* The Icarus shim cannot step back in time, so the step is kept at 1 ns
+* to avoid rejected analog steps across the sequencer edges.
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 5n 28.5u 0 5n
+tran 5n 28.5u 0 1n
 
 * analog power over the lit frame
 meas tran idda_avg avg i(Vdda) from=15.7u to=28.2u

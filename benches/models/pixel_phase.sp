@@ -18,8 +18,12 @@ Vpix    vpix_s  0 SIN({vpix} {rip} 1meg 0 0 {rphase})
 Rpix    vpix_s  vpix 0.5
 Vclamp  vcl_s   0 1.40
 Rclamp  vcl_s   vcl 10
-Vcs     vcs_s   0 1.20
-Rcs     vcs_s   vcs 100
+Vdda    vdda_s  0 {vdd}
+Rdda    vdda_s  vdda 0.5
+Vcm     vcm_s   0 1.20
+Rcm     vcm_s   vcm 100
+Iota0   vdda    ibota0 5u
+Iota1   vdda    ibota1 5u
 Vrstr   rstrail 0 {vpix+drst}
 Iibias  vpix    ibias 2u
 
@@ -60,8 +64,9 @@ Xpd11 pd11 0 ppd q={q11} ton=1.2u toff=2.9u
 Xtile pd00 pd01 pd10 pd11 rst tx drain sample calb vcl sel0 sel1 col0 col1 vpix 0 pixel_tile
 Xsink col0 col1 vref vcl ibias vpix 0 column_sinks
 
-* array column line and the amplifier's Cs in its sampling phase
+* array column line, and the amplifiers held in their sampling phase
+.include $ROOT/cells/column_amp.sp
 Ccol0 col0 0 1.5p
 Ccol1 col1 0 1.5p
-Xcs0  vcs  col0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-Xcs1  vcs  col1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Xamp0 col0 vref vcm vdda 0 aout0 ibota0 vdda 0 column_amp
+Xamp1 col1 vref vcm vdda 0 aout1 ibota1 vdda 0 column_amp
