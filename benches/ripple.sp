@@ -19,6 +19,10 @@
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Edges 2 ns after a breakpoint print as one time at the default eight
+* decimals, which the reader refuses, so more digits are written.
+set numdgt=12
 save v(col0) v(col1)
 
 * ---------------------------------------------------------------- reference

@@ -52,7 +52,7 @@ def rms_difference(time_a, a, time_b, b, windows, step=GRID_STEP):
     # Extrapolation would hold the end value, so a window past either run is refused.
     low = max(time_a[0], time_b[0])
     high = min(time_a[-1], time_b[-1])
-    if grid[0] < low or grid[-1] > high:
+    if grid.min() < low or grid.max() > high:
         raise ValueError(f"windows reach outside the runs ({low:g} to {high:g} s)")
 
     difference = np.interp(grid, time_a, a) - np.interp(grid, time_b, b)
