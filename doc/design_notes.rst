@@ -41,6 +41,16 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    had only VPIX. They now load the column line with the real column
    amplifiers held in their sampling phase, which is the next stage.
 
+1.6 Reset-step figure moved with the solver tolerance
+   At the default tolerances the reset_step figure changed from 0.29 to
+   0.09 mV when only reltol was tightened. The deck tightens the tolerances,
+   and the figure then holds near 0.20 mV, also with a 2 ns step.
+
+1.7 Ripple times not strictly rising
+   wrdata printed times with 8 digits, so points 2 ns after a breakpoint
+   repeated. The ripple deck sets numdgt to 12, and the reader still
+   refuses repeated times.
+
 2 Column amplifier and OTA
 ==========================
 

@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# test_runlog.py - figures read from ngspice run logs
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from tools.runlog import read_figures
+
+LOG = """Circuit: gain
+fd_rst_dark         =  1.253000e+00
+out_lit             =  5.668400e-01 from=  1.0e-06 to=  2.0e-06
+chain_gain_note text without a number
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return path
+
+
+def test_known_values(tmp_path):
+    figures = read_figures(write(tmp_path, LOG), ["fd_rst_dark", "out_lit"])
+    assert figures["fd_rst_dark"] == pytest.approx(1.253)
+    assert figures["out_lit"] == pytest.approx(0.56684)
+
+
+def test_missing_name_fails(tmp_path):
+    with pytest.raises(ValueError, match="out_dark"):
+        read_figures(write(tmp_path, LOG), ["out_dark"])
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(ValueError, match="unparsed"):
+        read_figures(write(tmp_path, "out_lit = 0.5x6\n"), ["out_lit"])
+
+
+def test_nan_fails(tmp_path):
+    with pytest.raises(ValueError, match="non-finite"):
+        read_figures(write(tmp_path, "out_lit = nan\n"), ["out_lit"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_figures(tmp_path / "absent.log", ["out_lit"])
