@@ -13,6 +13,7 @@ import numpy as np
 from tools.gain import chain_gain, fd_volts
 from tools.selection import least_margin
 from tools.wrdata import read_wrdata
+from tools.runlog import run_folder
 
 GAIN_LOW = 2.0
 GAIN_HIGH = 4.0
@@ -67,9 +68,7 @@ def frame_figures(data):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise RuntimeError("SIGNOFF_DIR is not set")
+    folder = run_folder()
     names = ["v(calb)", "v(sample)", "v(sel0)", "v(sel1)", "v(shout0)", "v(shout1)",
              "v(aout0)", "v(aout1)"] + [f"v(xtile.x{r}{c}.fd)" for r in range(ROWS) for c in range(COLUMNS)]
     data = read_wrdata(os.path.join(folder, "frame.data"), names)

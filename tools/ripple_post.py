@@ -9,6 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tools.ripple import read_run, rms_difference, worst
+from tools.runlog import run_folder
 
 PHASES = [0, 90, 180, 270]
 
@@ -19,9 +20,7 @@ WINDOWS = [(7.9e-6, 11.45e-6), (11.9e-6, 15.45e-6)]
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise RuntimeError("SIGNOFF_DIR is not set")
+    folder = run_folder()
 
     time_ref, columns_ref = read_run(os.path.join(folder, "ripple_ref.txt"))
     figures = {}

@@ -33,9 +33,14 @@ def read_figures(path, names):
     return {name: found[name] for name in names}
 
 
-def run_log():
-    """The log of the run that a post script follows."""
+def run_folder():
+    """The folder of the run that a post script follows."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise RuntimeError("SIGNOFF_DIR is not set")
-    return os.path.join(folder, "run.log")
+    return folder
+
+
+def run_log():
+    """The log of the run that a post script follows."""
+    return os.path.join(run_folder(), "run.log")
