@@ -22,7 +22,7 @@ XMm1   N1    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=4.0 ad=0.73 as=0.73 p
 XMrsf  VPIX  VCLAMP RS  VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the pixel SF2
 XMrsel RS    VPIX  VREF VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the pixel SEL, always on
 XMrc   VREF  IBIAS NR  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1.0 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ 5 uA, same as a column
-XMrm   NR    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=4.0 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XMrm   NR    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=4.0 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 5 units, as a column mirror
 
 * wire loads
 Cw_ib  IBIAS VSS 20f  $ bias line along the sink row

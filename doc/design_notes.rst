@@ -88,8 +88,8 @@ Each entry gives the failure seen in simulation, its cause and the fix.
 3.2 Droop of 1.9 mV from the top-switch junction
    The 0.84 um NMOS drain junction on the held node leaked 0.47 pA at
    85 C. The NMOS was cut to 0.42 um. The droop is now 0.94 to 1.20 mV
-   (readout configuration, droop bench, slow_cold to fast_hot at 85 C)
-   (stretch row, missed at typical and fast_hot).
+   in the readout configuration's droop bench at 85 C, which misses the
+   stretch row at typical and fast_hot.
 
 4 Sequencer and co-simulation
 =============================
