@@ -23,6 +23,9 @@ Ccm     vcm       0         2p
 Vcmsh   vcmsh_src 0         0.50
 Rcmsh   vcmsh_src vcmsh     1k
 Ccmsh   vcmsh     0         2p
+Vrh     vrh_src   0         1.30
+Rrh     vrh_src   vrh       1k
+Crh     vrh       0         2p
 
 * ---------------------------------------------------------------- reset phase
 Ibias1  vdda      ibias1    5u
@@ -37,7 +40,8 @@ Xota1   vcm inn1 ota1 ibias1 vdda 0 ota
 Vp1     ota1      out1      dc 0 ac 1
 Iz1     0         ota1      dc 0 ac 0
 Xnet1   col1 vref az1 amp1 out1 inn1 vdda 0 column_amp_network
-Xsh1    out1 shout1 vcmsh vdda vdda vdda 0 column_sh
+Xsh1    out1 shout1 vcmsh vrh vdda vdda 0 vdda 0 column_sh
+Cnext1  shout1    0         50f
 
 * ---------------------------------------------------------------- amplify phase
 * Summing node floats, so a DC-only path holds the output at its settled low
@@ -54,7 +58,8 @@ Xota2   vcm inn2 ota2 ibias2 vdda 0 ota
 Vp2     ota2      out2      dc 0 ac 1
 Iz2     0         ota2      dc 0 ac 0
 Xnet2   col2 vref az2 amp2 out2 inn2 vdda 0 column_amp_network
-Xsh2    out2 shout2 vcmsh vdda vdda vdda 0 column_sh
+Xsh2    out2 shout2 vcmsh vrh vdda vdda 0 vdda 0 column_sh
+Cnext2  shout2    0         50f
 Lhold   out2      hold      1e9
 Vhold   inn2      hold      {1.20-out_low}
 

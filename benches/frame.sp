@@ -1,12 +1,12 @@
 * ----------------------------------------------------------------------------
-* frame.sp - whole readout chain over two frames
+* frame.sp - whole readout chain over three frames
 * ----------------------------------------------------------------------------
 
-* A dark frame, then a lit frame whose photodiode reset and integration run
-* under the dark frame's read. The four pixels get 25, 50, 75 and 95% of
-* the 200 mV design swing. Light falls between 12.0 and 18.0 us, inside the
-* lit frame's integration (photodiode reset ends at 11.65 us, transfer
-* starts at 18.51 us) and clear of the dark frame's.
+* A start-up frame and a dark frame, then a lit frame whose photodiode reset
+* and integration run under the dark frame's read. The four pixels get 25,
+* 50, 75 and 95% of the 200 mV design swing. Light falls between 24.5 and
+* 30.5 us, inside the lit frame's integration (photodiode reset ends at
+* 24.2 us, transfer starts at 31.1 us) and clear of the dark frame's.
 
 .param q25=0.096f q50=0.192f q75=0.288f q95=0.365f
 
@@ -23,6 +23,8 @@ Vcm     vcm_s   0 1.20
 Rcm     vcm_s   vcm 100
 Vcmsh   vcmsh_s 0 0.50
 Rcmsh   vcmsh_s vcmsh 100
+Vrh     vrh_s   0 1.30
+Rrh     vrh_s   vrh 100
 
 * bench bias currents, drawn from the analog supplies
 Isink   vpix  ibsink 2u
@@ -31,14 +33,14 @@ Iota1   vdda  ibota1 5u
 
 * ---------------------------------------------------------------- sequencer and drivers
 .include $ROOT/benches/models/sequencer_cosim.sp
-Xseq rst tx drain sample calb sel0 sel1 az amp sht shb done vdrvp vdrva 0 sequencer_lines
+Xseq rst tx drain sample calb sel0 sel1 az amp sht shb shh done vdrvp vdrva 0 sequencer_lines
 
 * ---------------------------------------------------------------- photodiodes
 .include $ROOT/benches/models/ppd.sp
-Xpd00 pd00 0 ppd q={q25} ton=12u toff=18u
-Xpd01 pd01 0 ppd q={q50} ton=12u toff=18u
-Xpd10 pd10 0 ppd q={q75} ton=12u toff=18u
-Xpd11 pd11 0 ppd q={q95} ton=12u toff=18u
+Xpd00 pd00 0 ppd q={q25} ton=24.5u toff=30.5u
+Xpd01 pd01 0 ppd q={q50} ton=24.5u toff=30.5u
+Xpd10 pd10 0 ppd q={q75} ton=24.5u toff=30.5u
+Xpd11 pd11 0 ppd q={q95} ton=24.5u toff=30.5u
 
 * ---------------------------------------------------------------- pixel tile and column sinks
 Xtile pd00 pd01 pd10 pd11 rst tx drain sample calb vcl sel0 sel1 col0 col1 vpix 0 pixel_tile
@@ -50,12 +52,12 @@ Ccol1 col1 0 1.5p
 .include $ROOT/cells/column_amp.sp
 Xamp0 col0 vref vcm az amp aout0 ibota0 vdda 0 column_amp
 Xamp1 col1 vref vcm az amp aout1 ibota1 vdda 0 column_amp
-Xsh0  aout0 shout0 vcmsh sht shb vdda 0 column_sh
-Xsh1  aout1 shout1 vcmsh sht shb vdda 0 column_sh
+Xsh0  aout0 shout0 vcmsh vrh sht shb shh vdda 0 column_sh
+Xsh1  aout1 shout1 vcmsh vrh sht shb shh vdda 0 column_sh
 
 * next stage, a converter input
-Cadc0 shout0 0 0.2p
-Cadc1 shout1 0 0.2p
+Cadc0 shout0 0 50f
+Cadc1 shout1 0 50f
 
 .control
 * The Icarus shim cannot step back in time, so the step is kept at 1 ns
@@ -63,14 +65,14 @@ Cadc1 shout1 0 0.2p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 5n 28.5u 0 1n
+tran 5n 41.0u 0 1n
 
 * analog power over the lit frame
-meas tran idda_avg avg i(Vdda) from=15.7u to=28.2u
-meas tran ipix_avg avg i(Vpix) from=15.7u to=28.2u
+meas tran idda_avg avg i(Vdda) from=28.3u to=40.8u
+meas tran ipix_avg avg i(Vpix) from=28.3u to=40.8u
 let column_power = -(1.0*idda_avg*v(vdda_s)[0] + ipix_avg*v(vpix_s)[0]) / 2 * 1e6
 echo "column_power_uw = $&column_power"
 
-wrdata frame.data v(calb) v(sample) v(sel0) v(sel1) v(shb) v(amp) v(xtile.x00.fd) v(xtile.x01.fd) v(xtile.x10.fd) v(xtile.x11.fd) v(aout0) v(aout1) v(shout0) v(shout1) v(col0) v(col1) v(vref)
+wrdata frame.data v(calb) v(sample) v(sel0) v(sel1) v(az) v(amp) v(shb) v(vref) v(col0) v(col1) v(aout0) v(aout1) v(shout0) v(shout1) v(xtile.x00.fd) v(xtile.x01.fd) v(xtile.x10.fd) v(xtile.x11.fd) v(xtile.x00.y) v(xtile.x01.y) v(xtile.x10.y) v(xtile.x11.y)
 .endc
 .end

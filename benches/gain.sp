@@ -5,7 +5,7 @@
 * Pixel 00 stays dark and pixel 10, on the same column, gets a charge that
 * moves FD by about 100 mV. FD volts are read at the ends of the two samples.
 
-.param q00=0 q01=0 q10=0.15f q11=0 drst=0 rip=0 rphase=0
+.param q00=0 q01=0 q10=0.15f q11=0 drst=0 rip=0 rphase=0 t_again=1 t_pdr=1
 .include $ROOT/benches/models/pixel_phase.sp
 
 .control

@@ -8,7 +8,7 @@
 * about half swing. Each output shift is scaled to exactly 20 mV at its own
 * FD, and the worse of the two is the figure.
 
-.param q00=0 q01=0 q10=0.24f q11=0 drst=0 rip=0 rphase=0
+.param q00=0 q01=0 q10=0.24f q11=0 drst=0 rip=0 rphase=0 t_again=1 t_pdr=1
 .include $ROOT/benches/models/pixel_phase.sp
 
 * The shift is a few hundred uV between two runs with their own time steps.

@@ -8,7 +8,7 @@
 * run writes its column lines for the post script, which takes the difference
 * from the reference over the two read windows.
 
-.param q00=0 q01=0.24f q10=0.24f q11=0 drst=0 rip=0 rphase=0
+.param q00=0 q01=0.24f q10=0.24f q11=0 drst=0 rip=0 rphase=0 t_again=1 t_pdr=1
 .include $ROOT/benches/models/pixel_phase.sp
 
 * The runs have their own time steps and are compared point by point, so

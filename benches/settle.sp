@@ -3,7 +3,7 @@ settle - column amplifier settling after a 0.8 V output step
 * settle.sp - column amplifier settling after a 0.8 V step
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/column_amp.sp
 
 .param vref_level = 0.60
@@ -29,6 +29,9 @@ Ccm     vcm       0         2p
 Vcmsh   vcmsh_src 0         0.50
 Rcmsh   vcmsh_src vcmsh     1k
 Ccmsh   vcmsh     0         2p
+Vrh     vrh_src   0         1.30
+Rrh     vrh_src   vrh       1k
+Crh     vrh       0         2p
 
 * ---------------------------------------------------------------- column line
 * pixel output impedance and the array's line capacitance
@@ -46,8 +49,10 @@ Xbaz    az_in  0 0 vdda_log vdda_log az  sky130_fd_sc_hd__buf_2
 Xbamp   amp_in 0 0 vdda_log vdda_log amp sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- amplifier and load
+* S/H held in track (SHT and SHB closed, SHH open), next stage on its output
 Xamp    col vref vcm az amp out ibias vdda_amp 0 column_amp
-Xsh     out shout vcmsh vdda_sh vdda_sh vdda_sh 0 column_sh
+Xsh     out shout vcmsh vrh vdda_sh vdda_sh 0 vdda_sh 0 column_sh
+Cnext   shout     0         50f
 
 .control
 set num_threads=1

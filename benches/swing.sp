@@ -6,7 +6,7 @@
 * pixel 10 so that one pixel's offsets stay put. Each level prints its
 * charge and the settled column level.
 
-.param q00=0 q01=0 q10=0 q11=0 drst=0 rip=0 rphase=0
+.param q00=0 q01=0 q10=0 q11=0 drst=0 rip=0 rphase=0 t_again=1 t_pdr=1
 .include $ROOT/benches/models/pixel_phase.sp
 
 .control

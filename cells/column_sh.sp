@@ -1,39 +1,55 @@
 * ----------------------------------------------------------------------------
-* column_sh.sp - bottom-plate sample-and-hold
+* column_sh.sp - inverting bottom-plate sample-and-hold
 * ----------------------------------------------------------------------------
 
-.subckt column_sh IN OUT VCMSH SHT SHB VDDA VSS
+* OUT is the bottom plate. It samples while it sits on VCMSH, so SHB opens
+* first, and SHT's charge lands on TOP, which SHH then ties to VRH for the hold.
+
+.subckt column_sh IN OUT VCMSH VRH SHT SHB SHH VDDA VSS
 
 * ---------------------------------------------------------------- hold capacitor
-* top plate on OUT, bottom plate (met3, larger parasitic) on the switched node
-Xcsh    OUT BOT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2          $ 1 pF
+* top plate on the input side, bottom plate (met3, larger parasitic) on OUT
+Xcsh    TOP  OUT  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2           $ 1 pF
 
-* ---------------------------------------------------------------- top switch
+* ---------------------------------------------------------------- input switch
 * Low-threshold transmission gate, because at slow_cold neither nfet_01v8 nor
 * pfet_01v8 conducts between 0.8 and 1.2 V.
-* The n+ drain on OUT sets the hold droop through its junction leakage, so the
-* NMOS is kept at minimum width.
-Xtn     IN SHT  OUT VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                                $ minimum drain on OUT
-Xtp     IN SHTB OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ below 22 kohm at slow_cold
+Xtn     IN   SHT  TOP  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                 $ minimum, its charge is erased by SHH
+Xtp     IN   SHTB TOP  VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ below 22 kohm at slow_cold
 
 * complement of SHT
-Xin     SHTB SHT VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                                $ minimum
-Xip     SHTB SHT VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26                                $ balanced edges
+Xtin    SHTB SHT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                 $ minimum
+Xtip    SHTB SHT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26                                 $ balanced edges
 
 * ---------------------------------------------------------------- bottom-plate switch
-Xbn     BOT SHB VCMSH VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ 1.2 V overdrive at VCMSH
+Xbn     OUT  SHB  VCMSH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                 $ minimum drain on the held node, 1.2 V overdrive at VCMSH
+
+* ---------------------------------------------------------------- hold switch
+* A PMOS alone passes VRH, since its gate swings to 0 V against a 1.3 V source.
+Xhp     TOP  SHHB VRH  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                 $ minimum, settles TOP within one tick
+
+* complement of SHH
+Xhin    SHHB SHH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                 $ minimum
+Xhip    SHHB SHH  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26                                 $ balanced edges
 
 * ---------------------------------------------------------------- wire loads
-Cwin    IN   VSS 10f                                               $ estimated wire
-Cwout   OUT  VSS 15f                                               $ estimated wire
-Cwbot   BOT  VSS 5f                                                $ estimated wire
-Cwsht   SHT  VSS 5f                                                $ estimated wire
-Cwshtb  SHTB VSS 2f                                                $ estimated wire
-Cwshb   SHB  VSS 5f                                                $ estimated wire
+* The kit's MIM model has no bottom-plate parasitic, so Cwout stands for the
+* met3 plate to substrate and the output wire until the block is drawn.
+Cwin    IN   VSS  10f                                               $ estimated wire
+Cwtop   TOP  VSS  5f                                                $ estimated wire
+Cwout   OUT  VSS  15f                                               $ met3 plate and wire
+Cwsht   SHT  VSS  5f                                                $ estimated wire
+Cwshtb  SHTB VSS  2f                                                $ estimated wire
+Cwshb   SHB  VSS  5f                                                $ estimated wire
+Cwshh   SHH  VSS  5f                                                $ estimated wire
+Cwshhb  SHHB VSS  2f                                                $ estimated wire
 
 .ends column_sh

@@ -7,7 +7,7 @@
 * front end
 * The TX source is the pinned photodiode itself, which has no n+ region,
 * so its junction is zero here and the photodiode model carries the well.
-XMtx   FD   TX   PD   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0    pd=1.42 ps=0     $ long L for low off leakage into FD
+XMtx   FD   TX   PD   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0    pd=1.42 ps=0     $ minimum area, its channel charge split at turn-off moves FD
 XMrst  VPIX RST  FD   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lvt keeps the soft-reset FD level near 1.0 V at slow_cold
 XMsf1  DRAIN FD  S1   VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58  $ L=0.5 keeps overlap under 8% of FD and lowers flicker
 XMsam  S1   SAMPLE X  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ passes 0 to 0.6 V only, minimum size for injection

@@ -8,6 +8,7 @@
 module row_sequencer #(
     parameter int ROWS             = 2,
     parameter int T_PD_RESET       = 50,
+    parameter int T_PD_RELEASE     = 3,
     parameter int T_INT            = 100,
     parameter int T_FD_RESET       = 25,
     parameter int T_PRECHARGE      = 10,
@@ -33,6 +34,7 @@ module row_sequencer #(
     output logic            amp,
     output logic            sht,
     output logic            shb,
+    output logic            shh,
     output logic            done
 );
 
@@ -56,11 +58,13 @@ module row_sequencer #(
     localparam int AZ_ON         = SEL_ON + 1;
     localparam int AZ_OFF        = AZ_ON + T_AUTOZERO;
     localparam int AMP_ON        = AZ_OFF + 1;
-    localparam int SHT_ON        = AMP_ON + 1;
+    localparam int SHH_OFF       = AMP_ON + 1;
+    localparam int SHT_ON        = SHH_OFF + 1;
+    localparam int SHB_ON        = SHT_ON;
     localparam int SEL_OFF       = T_ROW - T_ROW_GAP;
     localparam int AMP_OFF       = SEL_OFF - 1;
-    localparam int SHB_ON        = AMP_OFF - 1;
-    localparam int SHT_OFF       = SHB_ON - 1;
+    localparam int SHH_ON        = AMP_OFF - 1;
+    localparam int SHT_OFF       = SHH_ON - 1;
     localparam int SHB_OFF       = SHT_OFF - 1;
 
     // The next frame's photodiode reset rises in the last row gap that still
@@ -79,14 +83,14 @@ module row_sequencer #(
     // ------------------------------------------------------------------------
 
     typedef enum logic [1:0] {IDLE, EXPOSE, GLOBAL, READ} phase_t;
-    typedef enum logic [1:0] {SHUTTER_IDLE, SHUTTER_RESET, SHUTTER_OPEN} shutter_t;
+    typedef enum logic [1:0] {SHUTTER_IDLE, SHUTTER_RESET, SHUTTER_RELEASE, SHUTTER_OPEN} shutter_t;
 
     phase_t                phase, phase_next;
     shutter_t              shutter, shutter_next;
     logic [TICK_BITS-1:0]  tick, tick_next;
     logic [ROW_BITS-1:0]   row, row_next;
     logic [COUNT_BITS-1:0] count, count_next;
-    logic                  frame_end, gap_next;
+    logic                  frame_end, gap_next, release_next;
 
     // phase sequence
     always_comb begin
@@ -137,6 +141,14 @@ module row_sequencer #(
     // photodiode reset and exposure count
     assign gap_next = (phase_next == READ && tick_next == '0) || phase_next == EXPOSE;
 
+    // The photodiode reset ends as the transfer does: RST falls, DRAIN goes
+    // low, TX falls, DRAIN returns high. The TX channel charge left on PD is
+    // then the same before and after the transfer, so FD keeps its charge
+    // between the two samples. Under a read this starts one tick before the
+    // slot ends and is over before SEL rises.
+    assign release_next = (phase_next == READ && int'(tick_next) == T_ROW - 1) ||
+                          phase_next == EXPOSE;
+
     always_comb begin
         shutter_next = shutter;
         count_next   = (int'(count) == COUNT_MAX) ? count : count + 1'b1;
@@ -150,7 +162,14 @@ module row_sequencer #(
             end
 
             SHUTTER_RESET: begin
-                if (gap_next && int'(count) + 1 >= T_PD_RESET) begin
+                if (release_next && int'(count) + 1 >= T_PD_RESET) begin
+                    shutter_next = SHUTTER_RELEASE;
+                    count_next   = '0;
+                end
+            end
+
+            SHUTTER_RELEASE: begin
+                if (int'(count) + 1 >= T_PD_RELEASE) begin
                     shutter_next = SHUTTER_OPEN;
                     count_next   = '0;
                 end
@@ -191,12 +210,15 @@ module row_sequencer #(
     endfunction
 
     logic            global_next, read_next, shutter_reset_next;
+    logic            release_tx_next, release_drain_next;
     int              at;
     logic [ROWS-1:0] sel_next;
 
     assign global_next        = phase_next == GLOBAL;
     assign read_next          = phase_next == READ;
     assign shutter_reset_next = shutter_next == SHUTTER_RESET;
+    assign release_tx_next    = shutter_next == SHUTTER_RELEASE && int'(count_next) < T_PD_RELEASE - 1;
+    assign release_drain_next = shutter_next == SHUTTER_RELEASE && int'(count_next) >= 1;
     assign at                 = int'(tick_next);
 
     always_comb begin
@@ -216,20 +238,24 @@ module row_sequencer #(
             az        <= 1'b0;
             amp       <= 1'b0;
             sht       <= 1'b0;
-            shb       <= 1'b1;
+            shb       <= 1'b0;
+            shh       <= 1'b1;
             done      <= 1'b0;
         end else begin
             rst       <= shutter_reset_next || (global_next && at < T_FD_RESET);
-            tx        <= shutter_reset_next || (global_next && in_window(at, TX_ON, TX_OFF));
-            drain_low <= global_next && (in_window(at, SAMPLE_ON, PRECHARGE_END) ||
-                                         in_window(at, TRANSFER_ON, TRANSFER_OFF));
+            tx        <= shutter_reset_next || release_tx_next ||
+                         (global_next && in_window(at, TX_ON, TX_OFF));
+            drain_low <= release_drain_next ||
+                         (global_next && (in_window(at, SAMPLE_ON, PRECHARGE_END) ||
+                                          in_window(at, TRANSFER_ON, TRANSFER_OFF)));
             sample    <= global_next && in_window(at, SAMPLE_ON, SAMPLE_OFF);
             calb      <= !(global_next && in_window(at, SAMPLE_ON, CLAMP_OFF));
             sel       <= sel_next;
             az        <= read_next && in_window(at, AZ_ON, AZ_OFF);
             amp       <= read_next && in_window(at, AMP_ON, AMP_OFF);
             sht       <= read_next && in_window(at, SHT_ON, SHT_OFF);
-            shb       <= !(read_next && in_window(at, SHB_OFF, SHB_ON));
+            shb       <= read_next && in_window(at, SHB_ON, SHB_OFF);
+            shh       <= !(read_next && in_window(at, SHH_OFF, SHH_ON));
             done      <= frame_end;
         end
     end

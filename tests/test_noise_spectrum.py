@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools.noise_bench import mim_sizes
+from tools.noise_bench import pixel_node
 from tools.noise_spectrum import read_ascii_raw, sampled_difference_rms, summed_density
 
 CASES = Path(__file__).parent / "cases"
@@ -104,31 +104,40 @@ def test_bad_spectrum(frequency, density, interval):
         sampled_difference_rms(frequency, density, interval)
 
 
-# ---------------------------------------------------------------- capacitor sizes
+# ---------------------------------------------------------------- inner nets
 
-PIXEL = """.subckt pixel PD RST TX DRAIN SAMPLE CALB VCLAMP SEL COL VPIX VSS
-XC1 VSS X sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.5
+SCHEMATIC = """.subckt pixel PD RST TX DRAIN SAMPLE CALB VCLAMP SEL COL VPIX VSS
 XC2 Y X sky130_fd_pr__cap_mim_m3_1 w=6.0 l=5.77
 .ends pixel
-.subckt other A B
-XC1 A B sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-.ends other
+.subckt pixel_tile PD00 VSS
+X00 PD00 VSS pixel
+.ends pixel_tile
+"""
+
+EXTRACTED = """.subckt pixel_tile PD00 PD01 VSS
+X0 x00_y x00_x sky130_fd_pr__cap_mim_m3_1 w=6.0 l=5.77
+C1 x00_fd VSS 0.5f
+.ends
 """
 
 
-def test_mim_sizes(tmp_path):
+def test_pixel_node_schematic(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(PIXEL)
-    assert mim_sizes(path) == {1: (5.77, 5.5), 2: (6.0, 5.77)}
+    path.write_text(SCHEMATIC)
+    assert pixel_node(path, "x00", "y") == "xtile.x00.y"
 
 
-@pytest.mark.parametrize("old, new", [
-    ("XC2 Y X", "* XC2 Y X"),
-    ("w=5.77 l=5.5", "w=5.77"),
-    (".subckt pixel ", ".subckt pixel_core "),
-])
-def test_mim_sizes_missing(tmp_path, old, new):
+def test_pixel_node_extracted(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(PIXEL.replace(old, new, 1))
+    path.write_text(EXTRACTED)
+    assert pixel_node(path, "x00", "y") == "xtile.x00_y"
+    assert pixel_node(path, "x00", "fd") == "xtile.x00_fd"
+
+
+@pytest.mark.parametrize("text", [EXTRACTED.replace("x00_y", "x01_y"),
+                                  EXTRACTED.replace(".subckt pixel_tile", ".subckt core"), ""])
+def test_pixel_node_missing(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
     with pytest.raises(ValueError):
-        mim_sizes(path)
+        pixel_node(path, "x00", "y")

@@ -41,31 +41,25 @@ FD_SETTLE      = 0.7e-6    # s, FD read after a 0.5 us soft reset
 ELECTRON_CHARGE = 1.602176634e-19
 DRIVER = "1k"
 ERROR = re.compile(r"error|abort|fail|singular|too small|not found|no such", re.IGNORECASE)
-CAPACITOR = re.compile(
-    r"^\s*XC([12])\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", re.IGNORECASE)
 
 
-def mim_sizes(netlist):
-    """Return {1: (w, l), 2: (w, l)} of C1 and C2 inside subcircuit pixel."""
-    inside = False
-    sizes = {}
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            inside = words[1].lower() == "pixel"
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            match = CAPACITOR.match(line)
-            if match:
-                params = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", match.group(2)))
-                try:
-                    sizes[int(match.group(1))] = (float(params["w"]), float(params["l"]))
-                except (KeyError, ValueError):
-                    raise ValueError(f"no w or l on '{line.strip()}'") from None
-    if sorted(sizes) != [1, 2]:
-        raise ValueError(f"{netlist}: C1 and C2 of pixel not found")
-    return sizes
+def pixel_node(netlist, pixel, net):
+    """Name of a pixel's inner net in the tile instance Xtile.
+
+    The schematic keeps pixels as subcircuits (xtile.x00.y); the extracted
+    tile is flat, with the net names joined by an underscore (xtile.x00_y).
+    """
+    text = Path(netlist).read_text().lower()
+    if re.search(r"^\s*\.subckt\s+pixel\s", text, re.MULTILINE):
+        return f"xtile.{pixel}.{net}"
+    match = re.search(r"^\s*\.subckt\s+pixel_tile\s.*?^\s*\.ends", text,
+                      re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError(f"{netlist}: no subcircuit pixel_tile")
+    flat = f"{pixel}_{net}"
+    if not re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", match.group(0)):
+        raise ValueError(f"{netlist}: net {flat} not found in pixel_tile")
+    return f"xtile.{flat}"
 
 
 def run_deck(folder, name, text):
@@ -110,7 +104,7 @@ TILE = ("Xtile pd pd pd pd rst tx drain sample calb vcl sel0 sel1 "
 
 # ---------------------------------------------------------------- decks
 
-def fd_deck(header, netlist):
+def fd_deck(header, netlist, nodes):
     """Soft reset of FD, then FD floating at its reset level."""
     return (
         "* FD reset level\n"
@@ -121,23 +115,19 @@ def fd_deck(header, netlist):
                         "sel0": 0, "sel1": 0})
         + "Vc0   col0 0 0.7\nVc1   col1 0 0.7\n"
         + TILE
-        + ".control\nset num_threads=1\nsave v(xtile.x00.fd)\n"
+        + f".control\nset num_threads=1\nsave v({nodes['fd']})\n"
         + "tran 2n 0.7u\n"
-        + f"meas tran fd_reset find v(xtile.x00.fd) at={FD_SETTLE}\n"
+        + f"meas tran fd_reset find v({nodes['fd']}) at={FD_SETTLE}\n"
         + ".endc\n.end\n"
     )
 
 
-def read_deck(header, netlist, root, sizes):
+def read_deck(header, netlist, nodes):
     """Read of pixel 00: capacitances and A2 by AC, then .noise at COL0."""
-    mims = "".join(
-        f"Xm{index} mtop m{index}b sky130_fd_pr__cap_mim_m3_1 w={w} l={l}\n"
-        f"Vm{index} m{index}b 0 0\n"
-        for index, (w, l) in sorted(sizes.items()))
+    y, x = nodes["y"], nodes["x"]
     return (
         "* read noise at the column line\n"
         + header_lines(header, netlist)
-        + f".include {root}/cells/column_sinks.sp\n"
         + tile_supplies()
         + f"Vcs    vcs  0 {VCS}\n"
         + f"Iib    vpix ibias {SINK_BIAS}\n"
@@ -150,31 +140,32 @@ def read_deck(header, netlist, root, sizes):
         + f"Xcs1  vcs col1 sky130_fd_pr__cap_mim_m3_1 w={CS_SIDE} l={CS_SIDE}\n"
         + "\n* Y and X hold their levels through resistors that add no noise\n"
         + f"Vyd   yd 0 {VCLAMP} ac 1\n"
-        + "Ry    yd xtile.x00.y 1e12 noisy=0\n"
-        + f"Vxd   xd 0 {X_DARK}\n"
-        + "Rx    xd xtile.x00.x 1e9 noisy=0\n"
-        + "\n* drawn C1 and C2 alone, top plates driven\n"
-        + "Vmt   mtop 0 0 ac 1\n" + mims
+        + f"Ry    yd {y} 1e12 noisy=0\n"
+        + f"Vxd   xd 0 {X_DARK} ac 0\n"
+        + f"Rx    xd {x} 1e9 noisy=0\n"
         + ".control\nset num_threads=1\n"
-        + "\n* Y and X driven for the capacitances and A2\n"
+        + "\n* Y, then X, driven with the other held for the capacitances and A2\n"
         + "alter ry resistance=1e-3\nalter rx resistance=1e-3\n"
-        + f"ac lin 1 {MEASURE_FREQ} {MEASURE_FREQ}\n"
         + f"let omega = 2*pi*{MEASURE_FREQ}\n"
-        + "let c1_drawn = imag(i(vm1))/omega\n"
-        + "let c2_drawn = imag(i(vm2))/omega\n"
+        + f"ac lin 1 {MEASURE_FREQ} {MEASURE_FREQ}\n"
         + "let c_on_y = -imag(i(vyd))/omega\n"
         + "let c_y_to_x = imag(i(vxd))/omega\n"
-        + "let gain_y_col = real(v(col0)/v(xtile.x00.y))\n"
-        + "print c1_drawn c2_drawn c_on_y c_y_to_x gain_y_col\n"
+        + f"let gain_y_col = real(v(col0)/v({y}))\n"
+        + "print c_on_y c_y_to_x gain_y_col\n"
+        + "alter vyd acmag=0\nalter vxd acmag=1\n"
+        + f"ac lin 1 {MEASURE_FREQ} {MEASURE_FREQ}\n"
+        + "let c_on_x = -imag(i(vxd))/omega\n"
+        + "print c_on_x\n"
         + "\n* Y and X floating in band for .noise\n"
+        + "alter vyd acmag=1\nalter vxd acmag=0\n"
         + "alter ry resistance=1e12\nalter rx resistance=1e9\n"
         + f"noise v(col0) vyd dec 50 {BAND[0]} {BAND[1]}\n"
-        + "setplot noise2\nlet sf2_total = onoise_total\nprint sf2_total\n"
+        + "let sf2_total = onoise_total\nprint sf2_total\n"
         + ".endc\n.end\n"
     )
 
 
-def sample_deck(header, netlist, fd_level, current):
+def sample_deck(header, netlist, nodes, fd_level, current):
     """SF1 at the end of the reset sample, X sunk by its charging current."""
     return (
         "* SF1 at its sampling bias\n"
@@ -184,15 +175,15 @@ def sample_deck(header, netlist, fd_level, current):
         + "Vc0   col0 0 0.7\nVc1   col1 0 0.7\n"
         + TILE
         + f"Vfd   fdd 0 {fd_level} ac 1\n"
-        + "Rfd   fdd xtile.x00.fd 1e9 noisy=0\n"
-        + f"Iend  xtile.x00.x 0 {current}\n"
+        + f"Rfd   fdd {nodes['fd']} 1e9 noisy=0\n"
+        + f"Iend  {nodes['x']} 0 {current}\n"
         + ".control\nset num_threads=1\n"
         + "alter rfd resistance=1e-3\n"
         + f"ac lin 1 {MEASURE_FREQ} {MEASURE_FREQ}\n"
-        + "let gain_fd_x = real(v(xtile.x00.x)/v(xtile.x00.fd))\n"
+        + f"let gain_fd_x = real(v({nodes['x']})/v({nodes['fd']}))\n"
         + "print gain_fd_x\n"
         + "alter rfd resistance=1e9\n"
-        + f"noise v(xtile.x00.x) vfd dec 50 {BAND[0]} {BAND[1]} 1\n"
+        + f"noise v({nodes['x']}) vfd dec 50 {BAND[0]} {BAND[1]} 1\n"
         + "setplot noise1\nset filetype=ascii\nwrite sample_noise.raw\n"
         + ".endc\n.end\n"
     )
@@ -214,28 +205,23 @@ def main():
     header = Path(env["SIGNOFF_HEADER"]).resolve()
     netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
     temp_c = float(env["SIGNOFF_TEMP"])
-    root = Path.cwd().resolve()
-    sizes = mim_sizes(netlist)
+    nodes = {net: pixel_node(netlist, "x00", net) for net in ("fd", "x", "y")}
 
     # capacitances, A2 and SF2 noise during the read
-    log = run_deck(folder, "read", read_deck(header, netlist, root, sizes))
-    read = read_figures(log, ["c1_drawn", "c2_drawn", "c_on_y", "c_y_to_x",
-                              "gain_y_col", "sf2_total"])
-    c1 = read["c1_drawn"]
-    c2 = read["c2_drawn"]
-    cp = read["c_on_y"] - read["c_y_to_x"]
+    log = run_deck(folder, "read", read_deck(header, netlist, nodes))
+    read = read_figures(log, ["c_on_y", "c_y_to_x", "c_on_x", "gain_y_col", "sf2_total"])
+    c2 = read["c_y_to_x"]
+    cp = read["c_on_y"] - c2
+    c1 = read["c_on_x"] - c2
     a2 = read["gain_y_col"]
     sf2 = read["sf2_total"]
-    if not abs(read["c_y_to_x"] / c2 - 1) < 0.10:
-        raise ValueError(f"C2 in the tile ({read['c_y_to_x']:.4g} F) and drawn "
-                         f"({c2:.4g} F) disagree")
 
     # SF1 flicker through the CDS interval
-    log = run_deck(folder, "fd_reset", fd_deck(header, netlist))
+    log = run_deck(folder, "fd_reset", fd_deck(header, netlist, nodes))
     fd_level = read_figures(log, ["fd_reset"])["fd_reset"]
     thermal_voltage = BOLTZMANN * (temp_c + ZERO_CELSIUS) / ELECTRON_CHARGE
     current = (c1 + c2) * SLOPE_FACTOR * thermal_voltage / SAMPLE_TIME
-    log = run_deck(folder, "sample", sample_deck(header, netlist, fd_level, current))
+    log = run_deck(folder, "sample", sample_deck(header, netlist, nodes, fd_level, current))
     a1 = read_figures(log, ["gain_fd_x"])["gain_fd_x"]
     spectra = read_ascii_raw(folder / "sample_noise.raw")
     flicker = summed_density(spectra, "1overf")
@@ -247,7 +233,7 @@ def main():
 
     print("note: an estimate, since ngspice has no periodic noise analysis and its "
           "devices are silent in transient. The kT/C terms use the upper bound of "
-          "Eq. 11 and Eq. 12 on simulated C1, C2, Cp and A2, SF2 comes from .noise "
+          "Eq. 11 and Eq. 12 on C1, C2, Cp and A2 read from the simulated tile, SF2 comes from .noise "
           "at the column line and SF1 flicker from .noise through the CDS interval.")
     rows = [
         ("c1_ff",          c1 * 1e15,       "{:.2f}"),

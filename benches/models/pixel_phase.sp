@@ -3,10 +3,13 @@
 * ----------------------------------------------------------------------------
 
 * Each deck sets q00 q01 q10 q11 (charge per pixel), drst (RST rail above
-* VPIX), rip and rphase (VPIX ripple) before including this file.
+* VPIX), rip and rphase (VPIX ripple), t_again (start of a second read of
+* row 0) and t_pdr (start of a photodiode reset during the hold) before
+* including this file. A time of 1 s keeps that event out of the run.
 
 * ---------------------------------------------------------------- timing, us
-* photodiode reset 0.02-1.02, light 1.2-2.9, FD reset 3.0-3.5,
+* photodiode reset 0.02-1.02 (RST falls at 0.90, DRAIN low 0.95-1.10),
+* light 1.2-2.9, FD reset 3.0-3.5,
 * reset sample 3.52-5.72 with DRAIN low to 3.72, transfer under precharge
 * 5.76-6.44 with TX 5.8-6.3, signal sample to 7.48, row 0 read 7.56-11.5,
 * row 1 read 11.56-15.5
@@ -28,12 +31,19 @@ Vrstr   rstrail 0 {vpix+drst}
 Iibias  vpix    ibias 2u
 
 * ---------------------------------------------------------------- line shapes
-Vs_rst  s_rst  0 PWL(0 0 20n 0 {20n+edge} 1 1.02u 1 {1.02u+edge} 0 3.0u 0 {3.0u+edge} 1 3.5u 1 {3.5u+edge} 0)
-Vs_tx   s_tx   0 PWL(0 0 20n 0 {20n+edge} 1 1.02u 1 {1.02u+edge} 0 5.8u 0 {5.8u+edge} 1 6.3u 1 {6.3u+edge} 0)
-Vs_dr   s_dr   0 PWL(0 1 3.52u 1 {3.52u+edge} 0 3.72u 0 {3.72u+edge} 1 5.76u 1 {5.76u+edge} 0 6.44u 0 {6.44u+edge} 1)
+* The photodiode reset ends as the transfer does (RST low, DRAIN low, then TX
+* falls), so the TX channel charge left on PD is the same before and after
+* the transfer and FD keeps its charge between the two samples.
+Vs_rst  s_rst  0 PWL(0 0 20n 0 {20n+edge} 1 0.90u 1 {0.90u+edge} 0 3.0u 0 {3.0u+edge} 1 3.5u 1 {3.5u+edge} 0
++                       {t_pdr} 0 {t_pdr+edge} 1 {t_pdr+0.88u} 1 {t_pdr+0.88u+edge} 0)
+Vs_tx   s_tx   0 PWL(0 0 20n 0 {20n+edge} 1 1.02u 1 {1.02u+edge} 0 5.8u 0 {5.8u+edge} 1 6.3u 1 {6.3u+edge} 0
++                       {t_pdr} 0 {t_pdr+edge} 1 {t_pdr+1u} 1 {t_pdr+1u+edge} 0)
+Vs_dr   s_dr   0 PWL(0 1 0.95u 1 {0.95u+edge} 0 1.10u 0 {1.10u+edge} 1 3.52u 1 {3.52u+edge} 0 3.72u 0 {3.72u+edge} 1 5.76u 1 {5.76u+edge} 0 6.44u 0 {6.44u+edge} 1
++                       {t_pdr+0.93u} 1 {t_pdr+0.93u+edge} 0 {t_pdr+1.08u} 0 {t_pdr+1.08u+edge} 1)
 Vs_sam  s_sam  0 PWL(0 0 3.52u 0 {3.52u+edge} 1 7.48u 1 {7.48u+edge} 0)
 Vs_calb s_calb 0 PWL(0 1 3.52u 1 {3.52u+edge} 0 5.72u 0 {5.72u+edge} 1)
-Vs_sel0 s_sel0 0 PWL(0 0 7.56u 0 {7.56u+edge} 1 11.5u 1 {11.5u+edge} 0)
+Vs_sel0 s_sel0 0 PWL(0 0 7.56u 0 {7.56u+edge} 1 11.5u 1 {11.5u+edge} 0
++                       {t_again} 0 {t_again+edge} 1 {t_again+3.94u} 1 {t_again+3.94u+edge} 0)
 Vs_sel1 s_sel1 0 PWL(0 0 11.56u 0 {11.56u+edge} 1 15.5u 1 {15.5u+edge} 0)
 
 * ---------------------------------------------------------------- line drivers

@@ -23,7 +23,7 @@
 .model done_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
 +                              t_rise=1n t_fall=1n)
 
-.subckt sequencer_lines RST TX DRAIN SAMPLE CALB SEL0 SEL1 AZ AMP SHT SHB DONE
+.subckt sequencer_lines RST TX DRAIN SAMPLE CALB SEL0 SEL1 AZ AMP SHT SHB SHH DONE
 +                       VDRVP VDRVA VSS
 
 * clock, reset and start
@@ -35,14 +35,14 @@ astart      start logic_high
 * sequencer, port order as the ivlng shim sees it (sel MSB first)
 asequencer  [clk rst_n start]
 +           [d_rst d_tx d_drain_low d_sample d_calb d_sel1 d_sel0
-+            d_az d_amp d_sht d_shb d_done] sequencer_logic
++            d_az d_amp d_sht d_shb d_shh d_done] sequencer_logic
 
 * d_cosim starts every output low and the flops reset on the first clock, so
-* CALB and SHB are held at their high idle level while rst_n is low. This
+* CALB and SHH are held at their high idle level while rst_n is low. This
 * also gives the operating point the idle levels.
 areset_on   rst_n reset_on reset_sense
 acalb_hold  [d_calb reset_on] d_calb_idle reset_hold
-ashb_hold   [d_shb  reset_on] d_shb_idle  reset_hold
+ashh_hold   [d_shh  reset_on] d_shh_idle  reset_hold
 
 * pixel lines at VPIX
 xrst        d_rst       RST    VDRVP VSS pixel_driver
@@ -57,7 +57,8 @@ xsel1       d_sel1      SEL1   VDRVP VSS pixel_driver
 xaz         d_az        AZ     VDRVA VSS column_driver
 xamp        d_amp       AMP    VDRVA VSS column_driver
 xsht        d_sht       SHT    VDRVA VSS column_driver
-xshb        d_shb_idle  SHB    VDRVA VSS column_driver
+xshb        d_shb       SHB    VDRVA VSS column_driver
+xshh        d_shh_idle  SHH    VDRVA VSS column_driver
 
 adone       [d_done] [DONE] done_bridge
 .ends sequencer_lines
