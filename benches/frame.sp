@@ -59,6 +59,10 @@ Xsh1  aout1 shout1 vcmsh vrh sht shb shh vdda 0 column_sh
 Cadc0 shout0 0 50f
 Cadc1 shout1 0 50f
 
+* The photodiode model moves its charge as currents of a few picoamperes,
+* near the default abstol, which left FD's charge off by up to 0.1 fC.
+.options abstol=1e-15 chgtol=1e-17
+
 .control
 * The Icarus shim cannot step back in time, so the step is kept at 1 ns
 * to avoid rejected analog steps across the sequencer edges.

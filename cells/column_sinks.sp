@@ -42,7 +42,7 @@ XM1c5  COL1  IBIAS N1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.073
 XM1m5  N1    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.073 as=0.145 pd=0.79 ps=1.58  $ unit
 
 * VREF replica of SF2 and SEL, dark gate at VCLAMP
-XMrsf  VPIX  VCLAMP RS  VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the pixel SF2
+XMrsf  VPIX  VCLAMP RS  VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ SF2 lengthened so VREF drops by the charge SF2 takes from Y as SEL rises
 XMrsel RS    VPIX  VREF VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the pixel SEL, always on
 
 * replica sink, 5 uA

@@ -7,7 +7,7 @@
 * front end
 * The TX source is the pinned photodiode itself, which has no n+ region,
 * so its junction is zero here and the photodiode model carries the well.
-XMtx   FD   TX   PD   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0    pd=1.42 ps=0     $ minimum area, its channel charge split at turn-off moves FD
+XMtx   FD   TX   PD   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0    pd=1.42 ps=0     $ long L for low off leakage into FD
 XMrst  VPIX RST  FD   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lvt keeps the soft-reset FD level near 1.0 V at slow_cold
 XMsf1  DRAIN FD  S1   VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58  $ L=0.5 keeps overlap under 8% of FD and lowers flicker
 XMsam  S1   SAMPLE X  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ passes 0 to 0.6 V only, minimum size for injection
@@ -24,9 +24,4 @@ XMcl   Y    CALB VCLAMP VCLAMP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 XMsf2  VPIX Y    S2   VSS sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 5 uA column current, L=0.5 for flicker, gate adds under 2 fF to Cp
 XMsel  S2   SEL  COL  VSS sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ Vds under 5 mV at 5 uA, slow_cold
 
-* wire loads
-Cw_fd  FD   VSS 0.5f   $ FD strap to the SF1 gate
-Cw_x   X    VSS 1.0f   $ X plate routing
-Cw_y   Y    VSS 1.0f   $ Y strap to SF2 and the clamp
-Cw_s2  S2   VSS 0.3f
 .ends pixel

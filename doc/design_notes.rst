@@ -51,6 +51,80 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    repeated. The ripple deck sets numdgt to 12, and the reader still
    refuses repeated times.
 
+1.8 FD moving between the two sample ends in the dark
+   In the first cut a dark pixel's FD rose 60 mV at typical, 120 mV at
+   slow_cold and 200 mV at fast_hot between the end of the reset sample
+   and the end of the signal sample, and the pixel reported the rise as a
+   negative signal. Waveforms of the frame bench at fast_hot showed where
+   it came from. FD entered the transfer at 0.84 V, pulled down through
+   SF1's channel by the low DRAIN, and left it 107 mV higher. The TX
+   channel charge split at turn-off, and the part that went to PD was lost
+   from FD. PD itself had no capacitance in the bench model, so the TX gate
+   dragged it from 0.21 V before the transfer to -0.24 V after it, and TX
+   then leaked FD's charge into PD for the rest of the integration. SF1's
+   bootstrap on FD roughly doubled the error by the end of the signal
+   sample. SF1's gate charge under the DRAIN edges was not a cause, since
+   it returns when DRAIN does.
+
+   Two changes stop it at the cause. The photodiode reset now ends as the
+   transfer does (RST falls, DRAIN goes low, TX falls, DRAIN returns
+   high), so the charge TX leaves on PD is the same before and after every
+   transfer. The photodiode model pins PD at 0.3 V, as a pinned
+   photodiode's well does, and moves electrons that pull PD below that
+   into its well, from where the next TX pulse carries them to FD. With
+   both, a dark pixel's FD falls 9 to 16 mV between the sample ends
+   (readout configuration, frame bench, extracted tile, fd_dark_mv at the
+   three corners), against a rise of 60 to 200 mV before. The rest comes
+   from the TX channel charge left on PD, which is not exactly the same at
+   the photodiode reset and at the transfer, because FD sits at slightly
+   different levels when TX falls. Cutting TX to L = 0.15 um was tried
+   first. It halved the rise but cost the linear swing at slow_cold (213 mV
+   against 370 mV on the schematic), so TX stays at L = 0.5 um.
+
+1.9 FD's charge set by the solver tolerance
+   After 1.8 the frame bench gave a dark FD change of -18 mV with the
+   column sinks' schematic and -38 mV with their extraction at fast_hot,
+   although the sinks do not touch FD. The photodiode model moves charge as
+   currents of a few picoamperes, close to the default abstol of 1 pA. The
+   frame bench and the pixel benches now set abstol to 1e-15 and chgtol to
+   1e-17, and FD then moves 5 to 7 mV with either netlist. The frame bench
+   takes about 105 s a run.
+
+1.10 Dark pedestal parts
+   The dark pedestal is (COL - VREF)/A2 at the instant AZ opens. Its parts
+   were read on Y of the dark pixel 00 in the dark frame (readout
+   configuration, frame bench, extracted tile), and the table lists them.
+
+   ======================  =========  =========  =========
+   Part, mV on Y           typical    slow_cold  fast_hot
+   ======================  =========  =========  =========
+   clamp release           +6.5       +5.0       +8.6
+   signal sample           -18.1      -13.0      -21.6
+   sample switch off       +1.6       +1.0       +2.1
+   SEL rise to AZ open     -9.1       -7.6       -9.0
+   Y less VCLAMP at AZ     -19.1      -14.6      -19.9
+   ======================  =========  =========  =========
+
+   The signal-sample part holds FD's residual fall of 1.8 and the
+   log-settling residue. The always-on replica sees none of these parts,
+   so its follower was lengthened from L = 0.5 um to 0.8 um, which lowers
+   VREF by about the same amount at every corner, since both follow SF2's
+   subthreshold slope. On the schematic tile L = 0.6 um moved the fast_hot
+   pedestal from -23.5 to -16.7 mV and L = 0.8 um to -0.9 mV. On the
+   extracted tile the row dark_pedestal reads -8.0 to +4.7 mV over the
+   three corners and the four pixels. Y sits 15 to 20 mV below VCLAMP
+   during the hold, so the clamp junction of a dark pixel is reverse
+   biased.
+
+1.11 Reset rejection margin lost
+   reset_step read 0.20 mV at typical in the first cut and 0.58 mV now,
+   against 0.6 mV, on the extracted tile. The change was traced on the
+   schematic at typical by restoring one change at a time: removing the
+   pixel's wire loads took it from 0.20 to 0.42 mV, the pinned photodiode
+   model to 0.62 mV and the new end of the photodiode reset to 0.78 mV. The
+   dark pixel moves 0.26 mV and the half-swing pixel 0.58 mV, so the
+   residue grows with the signal. The row is met, with 3% margin.
+
 2 Column amplifier and OTA
 ==========================
 
@@ -85,11 +159,40 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    ngspice's default gmin of 1 pS across every junction leaks 1.2 pA at
    1.2 V, more than the real leakage. The droop deck sets gmin to 1e-15.
 
-3.2 Droop of 1.9 mV from the top-switch junction
-   The 0.84 um NMOS drain junction on the held node leaked 0.47 pA at
-   85 C. The NMOS was cut to 0.42 um. The droop is now 0.94 to 1.20 mV
-   in the readout configuration's droop bench at 85 C, which misses the
-   stretch row at typical and fast_hot.
+3.2 Top-plate sampling in the first S/H
+   The first S/H closed SHB again for the hold, so only top-plate charge
+   was conserved and SHT's injection reached the output. It was rebuilt as
+   an inverting bottom-plate S/H with a hold switch SHH that ties the input
+   plate to VRH (1.30 V) while the output, the bottom plate, floats on
+   VCMSH (0.50 V) charge. The held level runs from 0.50 V at 1.3 V in to
+   1.35 V at 0.4 V in. The old sequence, kept in the sh_linearity bench,
+   still passes the 0.3 mV bound (0.07 to 0.17 mV), because its injection
+   is nearly proportional to the input and the straight-line fit takes it
+   into the gain. Its offset from the input, 0.8 to 1.7 mV over the range,
+   is printed as reclosed_injection_mv. The bench does not show the old
+   sequence failing the row, and that case stays a listed miss.
+
+3.3 Bench figures missing
+   ngspice read ``v(xrecl$k.xsh.top)`` as the variable ``k.xsh``, since a
+   dot may be part of a variable name. The measure lines are written out
+   one per level.
+
+3.4 Figure refused as lacking a unit prefix
+   The linearity error of 0.003 mV against a 0.3 mV bound looked to the
+   sign-off like a missing prefix. The value is right, and the bench lists
+   it in as_printed.
+
+3.5 First track after power-up
+   SHB idles open, so the operating point leaves the output plate near
+   0 V, and the first SHB closure lifts the input plate to about 1.8 V
+   before it relaxes. The sh_linearity bench starts in track. In the
+   frame bench this touches only the first row after power-up, which is
+   the start-up frame.
+
+3.6 SHB width
+   At W = 1.0 um the linearity error was 0.0077 mV against 0.0031 mV at
+   the minimum 0.42 um, so SHB stays at the minimum, which also keeps the
+   smallest junction on the held node.
 
 4 Sequencer and co-simulation
 =============================
@@ -119,3 +222,103 @@ Each entry gives the failure seen in simulation, its cause and the fix.
 5.1 Build output committed
    A first sign-off run was committed with its build folder. build/ is now
    ignored.
+
+6 Stored-signal droop
+=====================
+
+The droop bench reads a dark pixel (00) and a half-swing pixel (01) right
+after the global sample and again 5 ms later at 85 C, with a photodiode
+reset inside the hold, and takes the larger change at the column line. Y
+floats on about 39 fF, so 1 mV in 5 ms allows 8 fA of net leakage. The
+table lists the attempts on the stretch row, each run at typical (85 C,
+tile schematic unless stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Attempt
+     - Dark, mV
+     - Half swing, mV
+     - Finding
+   * - First cut (scratch bench, first cells)
+     - -44
+     - +13
+     - Y 40 mV above VCLAMP forward biased the clamp junction.
+   * - 1, the pedestal fix of 1.8 and 1.10
+     - -11.2
+     - +16.4
+     - The dark pixel's clamp junction is at about zero bias. X loses
+       charge through the sample switch's n+ junction (about 0.24 pA), and
+       a lit pixel's Y gains it through the reverse-biased clamp junction
+       (about 0.15 pA).
+   * - 2, RST held high through the hold, so S1 stays above X
+     - -11.9
+     - +16.4
+     - No change, so the sample switch's channel is not the path.
+   * - 3, C1 and C2 raised to 85 fF (6.37 um plates, scratch copy)
+     - -10.2
+     - +13.7
+     - Scales with the capacitance only.
+
+After three attempts the best figure is 13.7 mV. The leakage of the two
+minimum junctions on X and Y at 85 C is 20 to 30 times the 8 fA that the
+row allows, and no size in this topology reaches it. The readout
+configuration reads 11.8 to 16.4 mV over the three corners on the extracted
+tile. The row is a stretch row, printed as missed.
+
+7 Crossings and power-up
+========================
+
+``make crossings`` runs each block's shortest bench once at slow_cold, at
+fast_hot with both supplies at 1.71 V, with ss transistors against low
+passives (1.71 V, -20 C) and with ff transistors against high passives
+(1.89 V, 85 C). The tile and the sinks are extracted. Every row limit is
+met at every crossing, and the table gives the figures of the last run.
+
+=====================  ==========  ============  ============  ============  ========
+Figure                 slow_cold   fast_hot at   ss, low       ff, high      Limit
+                                   1.71 V        passives      passives
+=====================  ==========  ============  ============  ============  ========
+chain_gain, V/V        0.7295      0.7212        0.7218        0.7420        >= 0.50
+settle_ns              695.2       618.4         551.6         773.8         <= 1000
+phase_margin_deg       102.7       93.3          97.5          96.5          >= 60
+sh linearity, mV       0.0032      0.0031        0.0040        0.0024        <= 0.3
+sink at 0.30 V, uA     4.844       4.810         4.844         4.810         >= 4.75
+=====================  ==========  ============  ============  ============  ========
+
+``make power_up`` ramps VPIX, VDDA and VCLAMP from 0 V in 10 us each, in
+all six orders, on the tile, the sinks, one amplifier and one S/H. The
+figure is the largest forward current of any of the 56 pixel junctions,
+read from the kit devices' ibd and ibs (gmin included). It is 0.013 pA at
+typical and 0.27 pA at fast_hot, in the clamp drain, and no pixel node
+falls below ground. With the clamp well on VPIX (a scratch copy) the same
+bench showed 496 uA per clamp junction, which is finding D7.
+
+8 Layout
+========
+
+8.1 Sink current 12% high
+   Single W = 1 and W = 2.5 um devices gave 5.58 uA in place of 5 uA,
+   because their narrow-width threshold shifts differ. Every sink stack is
+   now a row of identical 0.5 um fingers in the schematic and the layout,
+   which gives 4.98 uA.
+
+8.2 LVS refused the wire loads
+   The schematics' wire-load capacitors are ideal elements that LVS does
+   not accept. They were removed from the drawn blocks, whose extraction
+   now gives the wiring.
+
+8.3 PD label lost
+   Magic writes a label on diffusion as a layer that it reads back as
+   mvpdiff, which left PD open in LVS. PD keeps a contact on the TX source
+   just outside the photodiode window, with the label on metal1.
+
+8.4 DRC on the first tile
+   The clamp drain took the wrong contact (viadrn in place of viasrc), the
+   SEL source shorted to the VPIX row through a full-width contact, the Y
+   metal4 run came 0.345 um from C1's plate (0.4 um needed), SF1's gate
+   contact sat too close to the TX and RST diffusion, and the PD pad was
+   below the metal1 minimum area. Each was moved or resized, and the tile
+   is clean in KLayout's deck and Magic's full rules.
+

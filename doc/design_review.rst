@@ -49,10 +49,9 @@ signoff/pending.
      - With both plates floating in hold, the held node sees only its
        parasitics and the top-switch injection becomes signal dependent.
      - degrades margin
-     - SHB closes again after SHT opens, so the hold is made with the bottom
-       plate back on VCMSH.
-     - droop bench prints the pedestal at 0.40 V and 1.20 V; frame bench
-       reads the held level
+     - First fixed by closing SHB again for the hold. That fix was itself
+       faulty (D12) and was replaced by the inverting bottom-plate S/H.
+     - sh_linearity bench (see D12)
    * - D4
      - An "all low" integration step holds every clamp on (CALB is active
        low) during a pipelined read, so every row reads VREF.
@@ -108,3 +107,82 @@ signoff/pending.
      - The reset_step bench moves RST's high level from its own rail with
        VPIX fixed, and scales to 20 mV measured at FD.
      - reset_step bench
+
+2 Second round
+==============
+
+The plan was reviewed again after the first transistor cut. Two cases came
+from reading the plan and the specification, three from the first cut's own
+waveforms and a scratch droop bench, and two from a further reading of the
+revised plan. No requirement was eased. The table lists each finding in the
+same form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D12
+     - Closing SHB again for the hold keeps only the top-plate charge, so the
+       top switch's signal-dependent injection reaches the output, about
+       1 mV per fC, above the amplifier's 0.8 mV settling band.
+     - degrades margin
+     - Inverting bottom-plate S/H: SHB opens first, then SHT, then SHH ties
+       the input plate to VRH. The output is the bottom plate. Next stage
+       50 fF.
+     - sh_linearity bench at every corner, row sh_linearity. The bench also
+       runs the old sequence, which stays inside the 0.3 mV bound (see the
+       design notes, section 3)
+   * - D13
+     - With overlapped frames the photodiode reset was scheduled from an
+       early row gap, so the exposure did not follow the integration
+       setting, and the sequencer had no input for it.
+     - breaks a function users expect
+     - Integration input and a reset scheduled backwards from the transfer.
+     - not built yet, listed in signoff/pending (sequencer_exposure)
+   * - D14
+     - The droop bench measured the column S/H, which holds for one row. The
+       signal that waits 5 ms is the pixel's own on Y and X.
+     - verification gap
+     - The droop bench reads a dark and a half-swing pixel at once and again
+       after 5 ms at 85 C, with a photodiode reset inside the hold.
+     - droop bench at every corner; attempts in the design notes, section 6
+   * - D15
+     - Y ended 40 to 55 mV above VCLAMP in the dark, so the held dark level
+       clipped at slow_cold and fast_hot and the frame gain fell to 2.46 in
+       one mismatch sample, inside the 2.0 to 4.0 window.
+     - degrades margin
+     - Pedestal parts measured and cancelled (design notes, section 1).
+       Dark and full-scale amplifier levels held within 0.25 to 1.41 V.
+     - frame bench rows dark_pedestal, dark_level, full_scale_level and
+       their mismatch rows
+   * - D16
+     - FD rose 60 to 200 mV between the ends of the two samples in a dark
+       pixel, a negative signal that the pixel reported faithfully.
+     - degrades margin
+     - Cause found in the TX cycle and the photodiode model's PD node; the
+       photodiode reset now ends as the transfer does, and the model pins
+       PD (design notes, section 1).
+     - frame bench prints fd_dark_mv of every pixel, start-up frame first
+   * - D17
+     - SF2 takes 0.4 to 0.5 fC from Y when SEL rises, 10 to 17 mV, and the
+       sample switch's turn-off adds about -3 mV. The always-on replica sees
+       neither.
+     - degrades margin
+     - The pedestal is defined at the instant AZ opens. The replica
+       follower is longer than SF2 (L = 0.8 um against 0.5 um), which
+       lowers VREF by the same amount at every corner.
+     - frame bench row dark_pedestal at every corner
+   * - D18
+     - The lit charges are fixed, so at a low-gain corner the top pixel's
+       printed level hides a pixel whose 200 mV level is below the floor.
+     - verification gap
+     - The full-scale level is computed per pixel from its own measured
+       amplifier gain.
+     - frame bench rows full_scale_level and full_scale_level_mismatch;
+       test of the computation in tests/test_frame_post.py
+

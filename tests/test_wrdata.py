@@ -35,6 +35,19 @@ def test_columns_by_name(tmp_path):
     np.testing.assert_array_equal(data["time"], [0, 1e-9])
 
 
+def test_inner_net_of_a_drawn_block(tmp_path):
+    path = write(tmp_path, " time  v(xtile.x00_fd)  v(xtile.x01.fd)\n 0 1 2\n 1e-9 3 4\n")
+    data = read_wrdata(path, ["v(xtile.x00.fd)", "v(xtile.x01.fd)"])
+    np.testing.assert_array_equal(data["v(xtile.x00.fd)"], [1, 3])
+    np.testing.assert_array_equal(data["v(xtile.x01.fd)"], [2, 4])
+
+
+def test_top_level_name_is_not_flattened(tmp_path):
+    path = write(tmp_path, " time  v(x_fd)\n 0 1\n")
+    with pytest.raises(ValueError):
+        read_wrdata(path, ["v(x.fd)"])
+
+
 def test_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "absent.txt", ["v(x)"])

@@ -44,7 +44,17 @@ def read_wrdata(path, names):
     columns = {name: index for index, name in enumerate(header)}
     result = {"time": table[:, 0]}
     for name in names:
-        if name not in columns:
+        found = [form for form in (name, flattened(name)) if form in columns]
+        if not found:
             raise ValueError(f"{path}: vector {name} not in header")
-        result[name] = table[:, columns[name]]
+        result[name] = table[:, columns[found[0]]]
     return result
+
+
+def flattened(name):
+    """The name of an inner net of a drawn block, v(xtile.x00.fd) as
+    v(xtile.x00_fd), since the extracted netlist is flat below the instance."""
+    head, dot, tail = name.rpartition(".")
+    if not dot or "." not in head:
+        return name
+    return f"{head}_{tail}"

@@ -64,7 +64,10 @@ Rsel0   sel0_d sel0   1k
 Rsel1   sel1_d sel1   1k
 
 * ---------------------------------------------------------------- photodiodes
+* The model moves its charge as currents of a few picoamperes, near the
+* default abstol, so the tolerances are tightened for FD's charge.
 .include $ROOT/benches/models/ppd.sp
+.options abstol=1e-15 chgtol=1e-17
 Xpd00 pd00 0 ppd q={q00} ton=1.2u toff=2.9u
 Xpd01 pd01 0 ppd q={q01} ton=1.2u toff=2.9u
 Xpd10 pd10 0 ppd q={q10} ton=1.2u toff=2.9u

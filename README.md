@@ -10,14 +10,15 @@ follower's threshold. Each column has a cascoded current sink, a gain-of-four
 switched-capacitor amplifier on a folded-cascode OTA and a bottom-plate
 sample-and-hold. A SystemVerilog row sequencer runs the global reset,
 transfer and row-by-row read. Every block is hand-written SPICE on the
-sky130A 1.8 V devices and cap_mim_m3_1.
+sky130A 1.8 V devices and cap_mim_m3_1. The pixel tile and the column sinks
+are drawn in Magic Tcl from the kit's device generators.
 
 ## 1 Block diagram
 
 One column of the signal path is shown below.
 
 ```
- PPD --TX-- FD --SF1--SAMPLE-- X ==C2== Y --SF2--SEL-- COL --+--[Cs]--+--OTA--+-- AOUT --[S/H]-- SHOUT
+ PPD --TX-- FD --SF1--SAMPLE-- X ==C2== Y --SF2--SEL-- COL --+--[Cs]--+--OTA--+-- AOUT --[S/H, inverting]-- SHOUT
  (bench)    |     |            |        |                    |        |       |
            RST  DRAIN          C1    clamp PMOS            sink     [Cf]-----+
             |                  |    (n-well on VCLAMP)   column_sinks, with the VREF replica
@@ -33,55 +34,93 @@ The blocks and their files are listed in the table below.
 | Column sinks and VREF replica | cells/column_sinks.sp | COL0 COL1 VREF VCLAMP IBIAS VPIX VSS |
 | Folded-cascode OTA | cells/ota.sp | INP INN OUT IBIAS VDDA VSS |
 | Column amplifier, gain 4 | cells/column_amp.sp | COL VREF VCM AZ AMP OUT IBIAS VDDA VSS |
-| Bottom-plate sample-and-hold | cells/column_sh.sp | IN OUT VCMSH SHT SHB VDDA VSS |
-| Row sequencer | logic/row_sequencer.sv | clk rst_n start, rst tx drain_low sample calb sel az amp sht shb done |
+| Inverting bottom-plate sample-and-hold | cells/column_sh.sp | IN OUT VCMSH VRH SHT SHB SHH VDDA VSS |
+| Row sequencer | logic/row_sequencer.sv | clk rst_n start, rst tx drain_low sample calb sel az amp sht shb shh done |
 | Photodiode bench model | benches/models/ppd.sp | PD VSS |
 
 ## 2 Results
 
-Every figure below comes from `signoff run signoff/readout.toml` (configuration
-readout, kind models) on the schematic netlists, with junction areas and
-estimated wire loads. No block is drawn yet, so no figure is from an extracted
-layout. The corners are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V,
--20 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows
-stated at 85 C run at 85 C at every corner. The read noise is an estimate from
-.noise and kT/C terms, because ngspice has no periodic noise analysis.
+Every figure below comes from `signoff run signoff/readout.toml`
+(configuration readout, kind models). The pixel tile and the column sinks are
+simulated from their extracted layouts, and the OTA, the column amplifier and
+the S/H from their schematics with junction areas and estimated wire loads.
+The corners are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -20 C,
+passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows stated at
+85 C run at 85 C at every corner. The read noise is an estimate from .noise
+and kT/C terms, because ngspice has no periodic noise analysis. The margin is
+the worst figure's distance to its limit, as a share of the limit.
 
-| Row | Bench | Limit | typical | slow_cold | fast_hot | Status |
+| Row | Bench | Limit | typical | slow_cold | fast_hot | Margin |
 |---|---|---|---|---|---|---|
-| chain_gain (V/V) | gain | at least 0.50 | 0.754 | 0.742 | 0.751 | met |
-| reset_rejection (mV) | reset_step | at most 0.6 | 0.198 | 0.285 | 0.052 | met |
-| supply_ripple (mV rms) | ripple | at most 2.0 | 0.371 | 0.652 | 0.345 | met |
-| linear_swing (mV) | swing | at least 200 | 404 | 374 | 429 | met |
-| read_noise at 85 C (uV rms) | noise | at most 550 | 400 | 372 | 429 | met |
-| amp_settling (ns) | settle | at most 1000 | 637 | 679 | 611 | met |
-| amp_phase_margin (deg) | amp_loop | at least 60 | 95.7 | 99.3 | 90.0 | met |
-| column_power (uW) | frame | at most 180 | 64.1 | | | met |
-| frame_typical (V/V) | frame | 2.0 to 4.0 | 3.05 | | | met |
-| frame (V/V) | frame | 2.0 to 4.0 | 3.05 | 2.79 | 2.65 | met |
-| frame_mismatch, 8 samples (V/V) | frame | 2.0 to 4.0 | 2.46 (worst) | | | met |
-| read_noise_stretch (uV rms) | noise | at most 400 | 400 | 372 | 429 | missed at fast_hot (stretch) |
-| droop at 85 C (mV) | droop | at most 1.0 | 1.05 | 0.94 | 1.20 | missed at typical and fast_hot (stretch) |
+| chain_gain (V/V) | gain | at least 0.50 | 0.737 | 0.730 | 0.733 | 46% |
+| reset_rejection (mV) | reset_step | at most 0.6 | 0.580 | 0.478 | 0.233 | 3% |
+| supply_ripple (mV rms) | ripple | at most 2.0 | 0.727 | 0.899 | 0.730 | 55% |
+| linear_swing (mV) | swing | at least 200 | 287 | 261 | 306 | 30% |
+| read_noise at 85 C (uV rms) | noise | at most 550 | 366.5 | 344.5 | 389.0 | 29% |
+| amp_settling (ns) | settle | at most 1000 | 643 | 695 | 613 | 30% |
+| amp_phase_margin (deg) | amp_loop | at least 60 | 97.6 | 102.7 | 91.6 | 53% |
+| column_power (uW) | frame | at most 180 | 62.8 | | | 65% |
+| frame_typical (V/V) | frame | 2.0 to 4.0 | 2.739 | | | 32% |
+| frame (V/V) | frame | 2.0 to 4.0 | 2.739 | 2.738 | 2.592 | 30% |
+| frame_mismatch, 8 samples (V/V) | frame | 2.0 to 4.0 | 2.711 to 2.742 | | | 31% |
+| dark_level, own (V) | frame | 0.25 to 1.41 | 1.167 to 1.190 | 1.167 to 1.187 | 1.175 to 1.206 | 14% |
+| dark_level_mismatch, own (V) | frame | 0.25 to 1.41 | 1.119 to 1.255 | | | 11% |
+| full_scale_level, own (V) | frame | 0.25 to 1.41 | 0.367 to 0.390 | 0.368 to 0.387 | 0.374 to 0.405 | 47% |
+| full_scale_level_mismatch, own (V) | frame | 0.25 to 1.41 | 0.320 to 0.456 | | | 28% |
+| dark_pedestal, own (mV) | frame | -10 to +10 | -7.4 to -0.8 | -8.0 to -2.4 | -4.2 to +4.7 | 20% |
+| sh_linearity, own (mV) | sh_linearity | at most 0.3 | 0.0031 | 0.0032 | 0.0029 | 99% |
+| read_noise_stretch (uV rms) | noise | at most 400 | 366.5 | 344.5 | 389.0 | met (stretch) |
+| droop at 85 C (mV) | droop | at most 1.0 | 16.4 | 11.8 | 14.1 | missed (stretch) |
 
-The real-number model, the sequencer's own testbench and its OpenROAD flow
-are not built yet, so their rows stand open in signoff/pending together with
-the layouts and the datasheet.
+The drawn blocks have their own configurations, signoff/pixel_tile.toml and
+signoff/column_sinks.toml (kind analog). Both pass DRC in KLayout's deck and
+Magic's full rules and match LVS, and their own rows are met on the extracted
+netlist at the three corners, as the next table shows.
+
+| Row | Configuration | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| column_dark, column level with the clamp closed (V) | pixel_tile | at least 0.55 | 0.650 | 0.601 | 0.700 |
+| sink_headroom, sink current at 0.30 V (uA) | column_sinks | at least 4.75 | 4.837 | 4.844 | 4.810 |
+
+The tile is 28 x 28 um (784 um2) and the sinks 28.8 x 14.3 um (411 um2).
+Their layouts are in doc/layout_pixel_tile.png and doc/layout_column_sinks.png,
+and a typical frame is in doc/frame_typical.png (readout, frame bench,
+typical). The design failures met, the dark pedestal's parts, the droop
+attempts and the crossing table are in doc/design_notes.rst, and the review
+findings with their covering runs in doc/design_review.rst.
+
+The droop stretch row is missed after three recorded attempts (best 13.7 mV),
+because the junction leakage of Y and X at 85 C is 20 to 30 times what 1 mV
+in 5 ms allows. The S/H bench also runs the old sequence that closes SHB again
+for the hold, and that sequence stays inside the 0.3 mV bound (0.07 to
+0.17 mV), so the bench does not show it failing. Both are written up in the
+design notes.
+
+The real-number model, the sequencer's exposure input, its own testbench and
+reset test, and its OpenROAD flow are not built yet, so their rows stand open
+in signoff/pending together with the datasheet and the model and logic
+faults.
 
 ## 3 Use
 
-Two commands serve a fresh machine, from the repository root:
+The make targets below serve a fresh machine, from the repository root.
 
 ```
-make        # whole chain at typical, writes doc/frame_typical.png
-make test   # unit tests, signoff run on every configuration in signoff/, pending list
+make            # whole chain at typical, writes doc/frame_typical.png
+make test       # unit tests, signoff run on every configuration in signoff/, pending list
+make layout     # pixel_tile and column_sinks GDS under build/layout/
+make layout_png # the layout pictures in doc/
+make crossings  # shortest bench of each block at the crossings, outside CI
+make power_up   # supply ramps in all six orders, outside CI
 ```
 
 The project needs ngspice 45 with d_cosim and the Icarus ivlng shim, Icarus
-Verilog, the sky130A PDK under $PDK_ROOT, Python 3 with numpy, matplotlib and
-pytest, and `signoff`, the project's sign-off tool. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. While rows or parts stand in
-signoff/pending, the verdict is `SIGNOFF OPEN`. `.ci/run` installs the Python
-packages and calls `make test`.
+Verilog, Magic, Netgen, KLayout with its Python module, the sky130A PDK under
+$PDK_ROOT, Python 3 with numpy, matplotlib and pytest, and `signoff`, the
+project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run`
+is signed off. While rows or parts stand in signoff/pending, the verdict is
+`SIGNOFF OPEN`. `.ci/run` checks for the tools, installs the Python packages
+and calls `make test`.
 
 One bench at one corner runs with
 `signoff sim signoff/readout.toml BENCH --corner typical --samples 0`.
@@ -93,7 +132,8 @@ One bench at one corner runs with
 | cells/ | one SPICE subcircuit per block |
 | benches/ | ngspice testbenches, the photodiode model and the sequencer harness |
 | logic/ | the row sequencer |
+| layout/ | one Magic Tcl script per drawn block |
 | tools/ | Python measurement code run after the benches |
-| signoff/ | readout.toml, the locked readout.limits.toml and the pending list |
+| signoff/ | readout.toml, the locked readout.limits.toml, one analog configuration per drawn block, the crossings configuration and the pending list |
 | tests/ | pytest tests, cases/ and faults/ |
 | doc/ | design review table, design notes and plots |
