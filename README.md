@@ -86,8 +86,8 @@ The tile is 28 x 28 um (784 um2) and the sinks 28.8 x 14.3 um (411 um2).
 Their layouts are in doc/layout_pixel_tile.png and doc/layout_column_sinks.png,
 and a typical frame is in doc/frame_typical.png (readout, frame bench,
 typical). The design failures met, the dark pedestal's parts, the droop
-attempts and the crossing table are in doc/design_notes.rst, and the review
-findings with their covering runs in doc/design_review.rst.
+attempts and the crossing table are in the design notes, and the review
+findings with their covering runs in the design review, both under doc/.
 
 The droop stretch row is missed after three recorded attempts (best 13.7 mV),
 because the junction leakage of Y and X at 85 C is 20 to 30 times what 1 mV
