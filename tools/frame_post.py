@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np
 
-from tools.gain import fd_volts
+from tools.gain import chain_gain, fd_volts
 from tools.runlog import run_folder
 from tools.selection import least_margin
 from tools.wrdata import read_wrdata
@@ -86,6 +86,9 @@ def frame_figures(data):
     az_ends = checked_edges(time, data, "v(az)", False, FRAMES * ROWS)
     amp_ends = checked_edges(time, data, "v(amp)", False, FRAMES * ROWS)
 
+    def at(signal, instant):
+        return value_at(time, signal, instant)
+
     figures = {}
     for row, column in PIXELS:
         pixel = f"{row}{column}"
@@ -94,9 +97,6 @@ def frame_figures(data):
         col = data[f"v(col{column})"]
         aout = data[f"v(aout{column})"]
         held = data[f"v(shout{column})"]
-
-        def at(signal, instant):
-            return value_at(time, signal, instant)
 
         volts, held_level, amp_level, amp_col, az_col, az_y, az_ref = {}, {}, {}, {}, {}, {}, {}
         for frame in (DARK, LIT):
@@ -110,9 +110,6 @@ def frame_figures(data):
             az_y[frame] = at(y, az_ends[read] - BEFORE_EDGE)
             az_ref[frame] = at(data["v(vref)"], az_ends[read] - BEFORE_EDGE)
 
-        step = volts[LIT] - volts[DARK]
-        if step <= 0:
-            raise ValueError(f"pixel {pixel}: FD volts difference {step} V is not positive")
         column_step = amp_col[DARK] - amp_col[LIT]
         y_step = az_y[DARK] - az_y[LIT]
         if column_step <= 0 or y_step <= 0:
@@ -121,7 +118,7 @@ def frame_figures(data):
         follower_gain = (az_col[DARK] - az_col[LIT]) / y_step
 
         figures[pixel] = {
-            "gain": abs(held_level[LIT] - held_level[DARK]) / step,
+            "gain": abs(chain_gain(held_level[DARK], held_level[LIT], volts[DARK], volts[LIT])),
             "fd_dark": volts[DARK],
             "dark_level": amp_level[DARK],
             "full_scale": amp_level[DARK] - FULL_SCALE * amplifier_gain,
