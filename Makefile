@@ -6,13 +6,13 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= typical
 
-.PHONY: all cosim frame layout layout_png crossings power_up test pytest signoff pending clean
+.PHONY: all cosim frame layout layout_png crossings power_up sequencer sequencer_frame test pytest signoff pending clean
 
 all: frame
 
-cosim: build/cosim/row_sequencer.vvp
+cosim: build/cosim/frame_harness.vvp
 
-build/cosim/row_sequencer.vvp: logic/row_sequencer.sv tools/build_cosim.sh
+build/cosim/frame_harness.vvp: logic/row_sequencer.sv logic/row_decoder.sv benches/models/frame_harness.sv tools/build_cosim.sh
 	sh tools/build_cosim.sh
 
 # whole chain at one corner, with the frame plot
@@ -78,7 +78,17 @@ power_up: layout tools/sim_table.py
 	    --benches power_up --corners $(POWER_CORNERS)
 	cat build/power_up/table.md
 
-test: pytest signoff pending
+# ---------------------------------------------------------------- sequencer
+# The testbench around the model and the reset test, at 8 rows as sign-off
+# runs them, and once at 1024 rows for a whole frame's timing.
+sequencer:
+	SIGNOFF_DIR=$(CURDIR)/build/sequencer sh logic/sequencer_bench.sh
+
+sequencer_frame:
+	SIGNOFF_DIR=$(CURDIR)/build/sequencer_1024 SEQUENCER_ROWS=1024 sh logic/sequencer_bench.sh
+	grep -h "^frame period\|^read\|^exposure" build/sequencer_1024/sequencer_tb.log
+
+test: pytest signoff datasheet_check pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -96,3 +106,48 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- plots
+# Datasheet curves and the characteristics table from the typical runs of
+# the last sign-off run. Nothing is simulated here, so a missing run folder
+# stops the target. CI writes them under build/doc to show that they build.
+PLOT_RUNS    ?= build/signoff/readout/spec
+SIGNOFF_RUNS ?= build/signoff
+DOC_OUT      ?= doc
+
+.PHONY: plots characteristics datasheet_check
+
+plots:
+	mkdir -p $(DOC_OUT)
+	$(PYTHON) tools/plot_step.py     $(PLOT_RUNS)/settle/typical   $(DOC_OUT)/amp_step.png
+	$(PYTHON) tools/plot_loop.py     $(PLOT_RUNS)/amp_loop/typical $(DOC_OUT)/amp_loop.png
+	$(PYTHON) tools/plot_transfer.py $(PLOT_RUNS)/swing/typical    $(DOC_OUT)/transfer.png
+	$(PYTHON) tools/plot_frame.py    $(PLOT_RUNS)/frame/typical/frame.data $(DOC_OUT)/frame_typical.png
+
+characteristics:
+	mkdir -p $(DOC_OUT)
+	$(PYTHON) tools/characteristics.py $(DOC_OUT)/characteristics.rst \
+	    signoff/readout.toml=$(SIGNOFF_RUNS)/readout/spec/values.csv \
+	    signoff/pixel_tile.toml=$(SIGNOFF_RUNS)/pixel_tile/spec/values.csv \
+	    signoff/column_sinks.toml=$(SIGNOFF_RUNS)/column_sinks/spec/values.csv
+
+datasheet_check:
+	$(MAKE) plots characteristics DOC_OUT=build/doc
+
+# ---------------------------------------------------------------- model
+# The column model's transfer curve at typical, on the parameters that the
+# model bench extracts there. MODEL_PARAMETERS may name another bench run's
+# model_parameters.json, which skips the simulation.
+MODEL_CONFIG     ?= signoff/readout.toml
+MODEL_RUN        ?= build/model/sim
+MODEL_PARAMETERS ?= $(MODEL_RUN)/spec/model/typical/model_parameters.json
+
+.PHONY: model_transfer
+
+model_transfer: $(MODEL_PARAMETERS) tools/model_transfer.py
+	mkdir -p build/model
+	$(PYTHON) tools/model_transfer.py $(MODEL_PARAMETERS) build/model/transfer.csv doc/model_transfer.png
+
+$(MODEL_RUN)/spec/model/typical/model_parameters.json: layout
+	$(SIGNOFF) sim $(MODEL_CONFIG) model --corner typical --samples 0 --out $(MODEL_RUN)
+	test -s $@

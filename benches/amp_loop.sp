@@ -114,5 +114,9 @@ echo "ugf_amp_mhz = $&ugf_amp_mhz"
 echo "dc_gain_db = $&dc_gain_db"
 echo "out_reset = $&out_reset"
 echo "out_amp = $&out_amp"
+
+set wr_singlescale
+set wr_vecnames
+wrdata amp_loop.data gain_reset phase_reset gain_amp phase_amp
 .endc
 .end

@@ -1,12 +1,14 @@
+frame - whole readout chain over three frames
 * ----------------------------------------------------------------------------
 * frame.sp - whole readout chain over three frames
 * ----------------------------------------------------------------------------
 
 * A start-up frame and a dark frame, then a lit frame whose photodiode reset
-* and integration run under the dark frame's read. The four pixels get 25,
-* 50, 75 and 95% of the 200 mV design swing. Light falls between 24.5 and
-* 30.5 us, inside the lit frame's integration (photodiode reset ends at
-* 24.2 us, transfer starts at 31.1 us) and clear of the dark frame's.
+* and exposure run under the dark frame's read. The sequencer is set to two
+* row slots of exposure. The four pixels get 25, 50, 75 and 95% of the 200 mV
+* design swing. Light falls between 29.0 and 36.0 us, inside the lit frame's
+* exposure (TX falls at 28.59 us and rises for the transfer at 36.59 us) and
+* clear of the dark frame's (14.87 to 22.87 us).
 
 .param q25=0.096f q50=0.192f q75=0.288f q95=0.365f
 
@@ -37,10 +39,10 @@ Xseq rst tx drain sample calb sel0 sel1 az amp sht shb shh done vdrvp vdrva 0 se
 
 * ---------------------------------------------------------------- photodiodes
 .include $ROOT/benches/models/ppd.sp
-Xpd00 pd00 0 ppd q={q25} ton=24.5u toff=30.5u
-Xpd01 pd01 0 ppd q={q50} ton=24.5u toff=30.5u
-Xpd10 pd10 0 ppd q={q75} ton=24.5u toff=30.5u
-Xpd11 pd11 0 ppd q={q95} ton=24.5u toff=30.5u
+Xpd00 pd00 0 ppd q={q25} ton=29.0u toff=36.0u
+Xpd01 pd01 0 ppd q={q50} ton=29.0u toff=36.0u
+Xpd10 pd10 0 ppd q={q75} ton=29.0u toff=36.0u
+Xpd11 pd11 0 ppd q={q95} ton=29.0u toff=36.0u
 
 * ---------------------------------------------------------------- pixel tile and column sinks
 Xtile pd00 pd01 pd10 pd11 rst tx drain sample calb vcl sel0 sel1 col0 col1 vpix 0 pixel_tile
@@ -69,14 +71,14 @@ Cadc1 shout1 0 50f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 5n 41.0u 0 1n
+tran 5n 46.4u 0 1n
 
 * analog power over the lit frame
-meas tran idda_avg avg i(Vdda) from=28.3u to=40.8u
-meas tran ipix_avg avg i(Vpix) from=28.3u to=40.8u
+meas tran idda_avg avg i(Vdda) from=33.7u to=46.2u
+meas tran ipix_avg avg i(Vpix) from=33.7u to=46.2u
 let column_power = -(1.0*idda_avg*v(vdda_s)[0] + ipix_avg*v(vpix_s)[0]) / 2 * 1e6
 echo "column_power_uw = $&column_power"
 
-wrdata frame.data v(calb) v(sample) v(sel0) v(sel1) v(az) v(amp) v(shb) v(vref) v(col0) v(col1) v(aout0) v(aout1) v(shout0) v(shout1) v(xtile.x00.fd) v(xtile.x01.fd) v(xtile.x10.fd) v(xtile.x11.fd) v(xtile.x00.y) v(xtile.x01.y) v(xtile.x10.y) v(xtile.x11.y)
+wrdata frame.data v(rst) v(tx) v(drain) v(calb) v(sample) v(sel0) v(sel1) v(az) v(amp) v(sht) v(shb) v(shh) v(vref) v(col0) v(col1) v(aout0) v(aout1) v(shout0) v(shout1) v(xtile.x00.fd) v(xtile.x01.fd) v(xtile.x10.fd) v(xtile.x11.fd) v(xtile.x00.y) v(xtile.x01.y) v(xtile.x10.y) v(xtile.x11.y)
 .endc
 .end

@@ -1,3 +1,4 @@
+gain - chain gain, floating diffusion to pixel output
 * ----------------------------------------------------------------------------
 * gain.sp - chain gain, floating diffusion to pixel output
 * ----------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+reset_step - pixel output shift for a step in FD reset level
 * ----------------------------------------------------------------------------
 * reset_step.sp - pixel output shift for a step in FD reset level
 * ----------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+ripple - pixel output under 1 MHz ripple on VPIX
 * ----------------------------------------------------------------------------
 * ripple.sp - pixel output under 1 MHz ripple on VPIX
 * ----------------------------------------------------------------------------

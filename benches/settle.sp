@@ -80,5 +80,9 @@ echo "settle_ns = $&settle_ns"
 echo "step_mv = $&step_mv"
 echo "pedestal_mv = $&pedestal_mv"
 echo "ota_ua = $&ota_ua"
+
+set wr_singlescale
+set wr_vecnames
+wrdata settle.data v(out) v(amp)
 .endc
 .end

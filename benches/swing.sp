@@ -1,3 +1,4 @@
+swing - linear swing at the pixel output
 * ----------------------------------------------------------------------------
 * swing.sp - linear swing at the pixel output
 * ----------------------------------------------------------------------------

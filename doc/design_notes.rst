@@ -125,6 +125,22 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    dark pixel moves 0.26 mV and the half-swing pixel 0.58 mV, so the
    residue grows with the signal. The row is met, with 3% margin.
 
+1.12 Dark pedestal at one row slot of exposure
+   With the sequencer's integration input, the frame bench was first set
+   to one row slot, which puts the lit frame's photodiode reset under the
+   dark frame's last row and starts the next global phase 1.16 us after its
+   release. The dark pedestal at fast_hot then read +5.7 to +14.7 mV,
+   outside the 10 mV row, where the earlier sequencer, with about 4 us
+   between the release and the global phase, had read -4.2 to +4.7 mV.
+   Scratch runs of the frame bench at fast_hot with two and four slots read
+   -5.2 to +3.8 and -2.2 to +5.9 mV. The dark FD movement between the ends
+   of the two samples is 3.5 mV at one slot and 13 to 17 mV at two and four.
+   The photodiode well holds the same charge before each transfer (80 and
+   81 aC), so the difference lies in the transfer itself. The cause is not
+   found yet. The frame bench runs at two slots, whose exposure spans the
+   dark frame's whole read, and the one-slot figure stays in signoff/pending
+   as a listed miss.
+
 2 Column amplifier and OTA
 ==========================
 
@@ -215,6 +231,24 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    the analog solver rejected steps that the Verilog side had already
    passed. A maximum step of 1 ns removed every rejection (frame bench,
    typical, 52 s).
+
+4.5 Exposure set by the read, not by the setting
+   The first sequencer started the next frame's photodiode reset in an
+   early row gap and had no integration input, so with 1024 rows the
+   exposure was the read time (about 4 ms) whatever was wanted, while the
+   first frame got the short count. The sequencer now takes the setting in
+   row slots, starts the reset in slot ROWS - setting (slot 0 for a setting
+   longer than the read) and releases it at the end of that slot, which
+   leaves the exposure less than one slot short. An open count then holds
+   the global phase back by the rest. Every exposure equals the setting to
+   the tick, except a setting of zero, which gives the 2.88 us minimum.
+
+4.6 Held-level checks that never ran
+   The testbench first judged the held S/H level in a second process on
+   the same clock edge as the trace, and the two did not agree on the tick
+   count, so no level was ever judged while the count of checks still
+   read zero. The check now runs inside the trace process, and the bench
+   prints the number of level checks, so a check that stops running shows.
 
 5 Project
 =========
@@ -322,3 +356,14 @@ bench showed 496 uA per clamp junction, which is finding D7.
    below the metal1 minimum area. Each was moved or resized, and the tile
    is clean in KLayout's deck and Magic's full rules.
 
+9 Column model
+==============
+
+9.1 Model gain 1.8% low
+   A2 was first taken from a DC sweep of Y, and the model's chain gain came
+   out 1.8% below the transistors, then 1.2% with Y moved by a step on X
+   held by a source. The charge that SEL's rising edge takes from Y grows
+   with the signal by about 1.7%, because SF2's source cannot follow Y down
+   while SEL is low. The column deck now moves X through the real sample
+   switch, lets X float and reads both rows 4 us apart, as the frame does,
+   and the error is below 0.1% at every corner.

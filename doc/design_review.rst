@@ -80,7 +80,8 @@ signoff/pending.
        biases every clamp diffusion.
      - reliability gap
      - The clamp PMOS n-well is tied to VCLAMP, its source side.
-     - power-up bench in each ramp order (not run yet)
+     - power-up bench in each ramp order, run outside CI by make power_up
+       (design notes, section 7)
    * - D8
      - The ripple row had no budget; SEL with a VPIX-powered gate and low
        overdrive passes part of the ripple at slow_cold.
@@ -142,8 +143,13 @@ same form as above.
        early row gap, so the exposure did not follow the integration
        setting, and the sequencer had no input for it.
      - breaks a function users expect
-     - Integration input and a reset scheduled backwards from the transfer.
-     - not built yet, listed in signoff/pending (sequencer_exposure)
+     - Integration input in row slots. The photodiode reset is scheduled
+       backwards from the transfer into the row gap that leaves less than
+       one slot of the setting, and the global phase waits out the rest, so
+       an exposure longer than the read delays it.
+     - sequencer testbench: settings of 0, 1, 5, 8 and 12 slots on 8 rows,
+       first and two overlapped frames each, rows exposure_first_frame and
+       exposure_overlapped
    * - D14
      - The droop bench measured the column S/H, which holds for one row. The
        signal that waits 5 ms is the pixel's own on Y and X.

@@ -9,7 +9,6 @@ module row_sequencer #(
     parameter int ROWS             = 2,
     parameter int T_PD_RESET       = 50,
     parameter int T_PD_RELEASE     = 3,
-    parameter int T_INT            = 100,
     parameter int T_FD_RESET       = 25,
     parameter int T_PRECHARGE      = 10,
     parameter int T_RESET_SAMPLE   = 100,
@@ -19,23 +18,26 @@ module row_sequencer #(
     parameter int T_SIGNAL_SAMPLE  = 52,
     parameter int T_ROW            = 200,
     parameter int T_AUTOZERO       = 100,
-    parameter int T_ROW_GAP        = 3
+    parameter int T_ROW_GAP        = 3,
+    localparam int ROW_BITS        = (ROWS > 1) ? $clog2(ROWS) : 1
 ) (
-    input  logic            clk,
-    input  logic            rst_n,
-    input  logic            start,
-    output logic            rst,
-    output logic            tx,
-    output logic            drain_low,
-    output logic            sample,
-    output logic            calb,
-    output logic [ROWS-1:0] sel,
-    output logic            az,
-    output logic            amp,
-    output logic            sht,
-    output logic            shb,
-    output logic            shh,
-    output logic            done
+    input  logic                clk,
+    input  logic                rst_n,
+    input  logic                start,
+    input  logic [15:0]         integration,
+    output logic                rst,
+    output logic                tx,
+    output logic                drain_low,
+    output logic                sample,
+    output logic                calb,
+    output logic [ROW_BITS-1:0] row,
+    output logic                sel_en,
+    output logic                az,
+    output logic                amp,
+    output logic                sht,
+    output logic                shb,
+    output logic                shh,
+    output logic                done
 );
 
     // ------------------------------------------------------------------------
@@ -53,7 +55,7 @@ module row_sequencer #(
     localparam int SAMPLE_OFF    = TRANSFER_OFF + T_SIGNAL_SAMPLE;
     localparam int GLOBAL_TICKS  = SAMPLE_OFF + T_ROW_GAP;
 
-    // row slot, ticks from the slot start; photodiode reset edges fall on tick 0
+    // row slot, ticks from the slot start
     localparam int SEL_ON        = T_ROW_GAP;
     localparam int AZ_ON         = SEL_ON + 1;
     localparam int AZ_OFF        = AZ_ON + T_AUTOZERO;
@@ -67,16 +69,14 @@ module row_sequencer #(
     localparam int SHT_OFF       = SHH_ON - 1;
     localparam int SHB_OFF       = SHT_OFF - 1;
 
-    // The next frame's photodiode reset rises in the last row gap that still
-    // leaves T_INT between its fall one slot later and the end of the read.
-    localparam int EXPOSED_ROWS  = (T_INT + T_ROW - 1) / T_ROW;
-    localparam int RISE_ROW      = ROWS - EXPOSED_ROWS - 1;
+    // TX falls two ticks after the release starts and the open count starts
+    // one tick later, so a global phase entered when the count runs out puts
+    // TX's transfer edge exactly one exposure after the release edge.
+    localparam int EXPOSURE_LEAD = TX_ON + 2;
 
     localparam int TICK_MAX      = (GLOBAL_TICKS > T_ROW) ? GLOBAL_TICKS : T_ROW;
-    localparam int COUNT_MAX     = (T_INT > T_PD_RESET) ? T_INT : T_PD_RESET;
     localparam int TICK_BITS     = $clog2(TICK_MAX + 1);
-    localparam int COUNT_BITS    = $clog2(COUNT_MAX + 1);
-    localparam int ROW_BITS      = (ROWS > 1) ? $clog2(ROWS) : 1;
+    localparam int COUNT_BITS    = 16 + $clog2(T_ROW + 1);
 
     // ------------------------------------------------------------------------
     // State
@@ -88,15 +88,25 @@ module row_sequencer #(
     phase_t                phase, phase_next;
     shutter_t              shutter, shutter_next;
     logic [TICK_BITS-1:0]  tick, tick_next;
-    logic [ROW_BITS-1:0]   row, row_next;
+    logic [ROW_BITS-1:0]   row_count, row_next;
     logic [COUNT_BITS-1:0] count, count_next;
-    logic                  frame_end, gap_next, release_next;
+    logic [15:0]           slots, slots_next;
+    logic [COUNT_BITS-1:0] exposure_ticks;
+    logic                  frame_end, exposed, read_start, slot_start, release_next;
+
+    // Integration is taken while idle and again as each read starts, which
+    // is when the next frame's photodiode reset gets scheduled.
+    assign read_start = phase != READ && phase_next == READ;
+    assign slots_next = (phase == IDLE || read_start) ? integration : slots;
+
+    assign exposure_ticks = slots_next * T_ROW;
+    assign exposed        = shutter == SHUTTER_OPEN && count == '0;
 
     // phase sequence
     always_comb begin
         phase_next = phase;
         tick_next  = tick + 1'b1;
-        row_next   = row;
+        row_next   = row_count;
         frame_end  = 1'b0;
 
         case (phase)
@@ -108,7 +118,7 @@ module row_sequencer #(
 
             EXPOSE: begin
                 tick_next = '0;
-                if (shutter == SHUTTER_OPEN && int'(count) + 1 >= T_INT)
+                if (exposed)
                     phase_next = GLOBAL;
             end
 
@@ -123,13 +133,15 @@ module row_sequencer #(
             READ: begin
                 if (int'(tick) == T_ROW - 1) begin
                     tick_next = '0;
-                    if (int'(row) == ROWS - 1) begin
+                    if (int'(row_count) == ROWS - 1) begin
                         frame_end  = 1'b1;
                         phase_next = IDLE;
-                        if (start)
+                        if (start && exposed)
+                            phase_next = GLOBAL;
+                        else if (start)
                             phase_next = EXPOSE;
                     end else begin
-                        row_next = row + 1'b1;
+                        row_next = row_count + 1'b1;
                     end
                 end
             end
@@ -138,41 +150,57 @@ module row_sequencer #(
         endcase
     end
 
-    // photodiode reset and exposure count
-    assign gap_next = (phase_next == READ && tick_next == '0) || phase_next == EXPOSE;
+    // ------------------------------------------------------------------------
+    // Photodiode reset and exposure
+    // ------------------------------------------------------------------------
 
-    // The photodiode reset ends as the transfer does: RST falls, DRAIN goes
-    // low, TX falls, DRAIN returns high. The TX channel charge left on PD is
-    // then the same before and after the transfer, so FD keeps its charge
-    // between the two samples. Under a read this starts one tick before the
-    // slot ends and is over before SEL rises.
+    // Under a read the reset rises as slot ROWS - integration starts (slot 0
+    // for an exposure longer than the read) and is released at the end of
+    // that slot, so every global edge falls in a row gap. The release then
+    // lies less than one slot short of the exposure, and the open count holds
+    // the global phase back by the rest. A zero setting, or a frame with no
+    // read under way, resets after the read.
+    assign slot_start   = phase_next == READ && tick_next == '0;
     assign release_next = (phase_next == READ && int'(tick_next) == T_ROW - 1) ||
                           phase_next == EXPOSE;
 
     always_comb begin
         shutter_next = shutter;
-        count_next   = (int'(count) == COUNT_MAX) ? count : count + 1'b1;
+        count_next   = count;
 
         case (shutter)
             SHUTTER_IDLE: begin
-                if (gap_next && (phase_next == EXPOSE || (start && int'(row_next) >= RISE_ROW))) begin
+                if (phase_next == EXPOSE ||
+                    (start && slot_start && slots_next != '0 &&
+                     int'(row_next) + int'(slots_next) >= ROWS)) begin
                     shutter_next = SHUTTER_RESET;
                     count_next   = '0;
                 end
             end
 
             SHUTTER_RESET: begin
+                count_next = count + 1'b1;
                 if (release_next && int'(count) + 1 >= T_PD_RESET) begin
                     shutter_next = SHUTTER_RELEASE;
                     count_next   = '0;
                 end
             end
 
+            // RST falls, DRAIN goes low, TX falls, DRAIN returns high. The
+            // TX channel charge left on PD is then the same as at the
+            // transfer, so FD keeps its charge between the two samples.
             SHUTTER_RELEASE: begin
+                count_next = count + 1'b1;
                 if (int'(count) + 1 >= T_PD_RELEASE) begin
                     shutter_next = SHUTTER_OPEN;
-                    count_next   = '0;
+                    count_next   = (exposure_ticks > EXPOSURE_LEAD) ?
+                                   exposure_ticks - EXPOSURE_LEAD : '0;
                 end
+            end
+
+            SHUTTER_OPEN: begin
+                if (count != '0)
+                    count_next = count - 1'b1;
             end
 
             default: ;
@@ -185,17 +213,19 @@ module row_sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase   <= IDLE;
-            shutter <= SHUTTER_IDLE;
-            tick    <= '0;
-            row     <= '0;
-            count   <= '0;
+            phase     <= IDLE;
+            shutter   <= SHUTTER_IDLE;
+            tick      <= '0;
+            row_count <= '0;
+            count     <= '0;
+            slots     <= '0;
         end else begin
-            phase   <= phase_next;
-            shutter <= shutter_next;
-            tick    <= tick_next;
-            row     <= row_next;
-            count   <= count_next;
+            phase     <= phase_next;
+            shutter   <= shutter_next;
+            tick      <= tick_next;
+            row_count <= row_next;
+            count     <= count_next;
+            slots     <= slots_next;
         end
     end
 
@@ -209,10 +239,9 @@ module row_sequencer #(
         return value >= first && value < last;
     endfunction
 
-    logic            global_next, read_next, shutter_reset_next;
-    logic            release_tx_next, release_drain_next;
-    int              at;
-    logic [ROWS-1:0] sel_next;
+    logic global_next, read_next, shutter_reset_next;
+    logic release_tx_next, release_drain_next;
+    int   at;
 
     assign global_next        = phase_next == GLOBAL;
     assign read_next          = phase_next == READ;
@@ -221,12 +250,6 @@ module row_sequencer #(
     assign release_drain_next = shutter_next == SHUTTER_RELEASE && int'(count_next) >= 1;
     assign at                 = int'(tick_next);
 
-    always_comb begin
-        sel_next = '0;
-        if (read_next && in_window(at, SEL_ON, SEL_OFF))
-            sel_next[row_next] = 1'b1;
-    end
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rst       <= 1'b0;
@@ -234,7 +257,8 @@ module row_sequencer #(
             drain_low <= 1'b0;
             sample    <= 1'b0;
             calb      <= 1'b1;
-            sel       <= '0;
+            row       <= '0;
+            sel_en    <= 1'b0;
             az        <= 1'b0;
             amp       <= 1'b0;
             sht       <= 1'b0;
@@ -250,7 +274,8 @@ module row_sequencer #(
                                           in_window(at, TRANSFER_ON, TRANSFER_OFF)));
             sample    <= global_next && in_window(at, SAMPLE_ON, SAMPLE_OFF);
             calb      <= !(global_next && in_window(at, SAMPLE_ON, CLAMP_OFF));
-            sel       <= sel_next;
+            row       <= row_next;
+            sel_en    <= read_next && in_window(at, SEL_ON, SEL_OFF);
             az        <= read_next && in_window(at, AZ_ON, AZ_OFF);
             amp       <= read_next && in_window(at, AMP_ON, AMP_OFF);
             sht       <= read_next && in_window(at, SHT_ON, SHT_OFF);

@@ -1,14 +1,14 @@
 #!/bin/sh
 # ----------------------------------------------------------------------------
-# build_cosim.sh - compile the row sequencer for d_cosim
+# build_cosim.sh - compile the frame harness for d_cosim
 # ----------------------------------------------------------------------------
 
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-source_file="$root/logic/row_sequencer.sv"
+sources="$root/logic/row_sequencer.sv $root/logic/row_decoder.sv $root/benches/models/frame_harness.sv"
 output_dir="$root/build/cosim"
-image="$output_dir/row_sequencer.vvp"
+image="$output_dir/frame_harness.vvp"
 
 # tools
 for tool in iverilog ngspice; do
@@ -28,6 +28,6 @@ fi
 
 # image
 mkdir -p "$output_dir"
-iverilog -g2012 -o "$image.tmp" -s row_sequencer "$source_file"
+iverilog -g2012 -o "$image.tmp" -s frame_harness $sources
 mv "$image.tmp" "$image"
-echo "build_cosim.sh: wrote build/cosim/row_sequencer.vvp"
+echo "build_cosim.sh: wrote build/cosim/frame_harness.vvp"

@@ -15,6 +15,10 @@ import matplotlib.pyplot as plt
 
 from tools.wrdata import read_wrdata
 
+# control lines, top to bottom, drawn as logic levels
+CONTROLS = ["rst", "tx", "drain", "sample", "calb", "sel0", "sel1",
+            "az", "amp", "sht", "shb", "shh"]
+
 TRACES = [
     ("FD", ["v(xtile.x00.fd)", "v(xtile.x01.fd)", "v(xtile.x10.fd)", "v(xtile.x11.fd)"]),
     ("column line", ["v(col0)", "v(col1)", "v(vref)"]),
@@ -24,12 +28,27 @@ TRACES = [
 
 
 def main(source, target):
-    names = [name for _, group in TRACES for name in group]
+    controls = [f"v({name})" for name in CONTROLS]
+    names = controls + [name for _, group in TRACES for name in group]
     data = read_wrdata(source, names)
     time = data["time"] * 1e6
 
-    figure, axes = plt.subplots(len(TRACES), 1, figsize=(7, 7), sharex=True)
-    for axis, (title, group) in zip(axes, TRACES):
+    figure, axes = plt.subplots(len(TRACES) + 1, 1, figsize=(7, 9), sharex=True,
+                                gridspec_kw={"height_ratios": [2.2] + [1] * len(TRACES)})
+
+    # each line scaled to its own swing and stacked
+    lines = axes[0]
+    for index, name in enumerate(controls):
+        signal = data[name]
+        swing = max(signal.max() - signal.min(), 1e-9)
+        offset = len(controls) - 1 - index
+        lines.plot(time, offset + 0.8 * (signal - signal.min()) / swing, linewidth=0.7)
+    lines.set_yticks(range(len(controls)))
+    lines.set_yticklabels([name.upper() for name in reversed(CONTROLS)], fontsize=7)
+    lines.set_ylim(-0.3, len(controls))
+    lines.grid(alpha=0.3, axis="x")
+
+    for axis, (title, group) in zip(axes[1:], TRACES):
         for name in group:
             axis.plot(time, data[name], linewidth=0.8, label=name[2:-1])
         axis.set_ylabel(f"{title} (V)", fontsize=8)

@@ -11,7 +11,7 @@
 .include line_drivers.sp
 
 .model sequencer_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/cosim/row_sequencer.vvp"]
++ sim_args=["$ROOT/build/cosim/frame_harness.vvp"]
 
 .model clock_50m   d_osc (cntl_array=[-1 1] freq_array=[50e6 50e6]
 +                         duty_cycle=0.5 init_phase=0
@@ -32,9 +32,9 @@ vreset      reset_level_in VSS pwl(0 0 100n 0 101n 1)
 areset      [reset_level_in] [rst_n] reset_level
 astart      start logic_high
 
-* sequencer, port order as the ivlng shim sees it (sel MSB first)
+* sequencer and row decoder, in the harness's port order
 asequencer  [clk rst_n start]
-+           [d_rst d_tx d_drain_low d_sample d_calb d_sel1 d_sel0
++           [d_rst d_tx d_drain_low d_sample d_calb d_sel0 d_sel1
 +            d_az d_amp d_sht d_shb d_shh d_done] sequencer_logic
 
 * d_cosim starts every output low and the flops reset on the first clock, so

@@ -1,0 +1,553 @@
+.. --------------------------------------------------------------------------
+.. datasheet.rst - suite-shutter pixel and column readout datasheet
+.. --------------------------------------------------------------------------
+
+======================================================
+suite-shutter global-shutter pixel and column readout
+======================================================
+
+1 Description
+=============
+
+suite-shutter is a global-shutter pixel and column readout for a SKY130
+machine-vision image sensor, built on the sky130A 1.8 V devices and
+cap_mim_m3_1. Each pixel performs correlated double sampling in a single
+read. The first source follower (SF1) samples the reset level of the floating
+diffusion (FD) onto the storage capacitor C1 while the far plate (Y) of the
+series capacitor C2 is clamped to VCLAMP. SF1's drain is pulsed low before
+each sample to precharge C1, so SF1 needs no bias current. After the
+transfer SF1 samples the signal level with Y floating, so Y moves by the
+signal alone and carries neither the reset kT/C noise of FD nor SF1's
+threshold (De Wit and Geurts, A Low Noise Low Power Global Shutter CMOS Pixel
+Having Single Readout Capability And Good Shutter Efficiency, section 4). The
+second follower (SF2) drives Y onto the column line during the row read.
+
+Each column has a cascoded current sink, a gain-of-four switched-capacitor
+amplifier on a single-ended folded-cascode OTA and an inverting bottom-plate
+sample-and-hold. A SystemVerilog row sequencer runs the global reset,
+transfer and row-by-row read, and a row decoder turns its row address into
+the SEL lines. One column of the signal path is shown below.
+
+::
+
+   PPD --TX-- FD --SF1--SAMPLE-- X ==C2== Y --SF2--SEL-- COL --+--[Cs]--+--OTA--+-- AOUT --[S/H]-- SHOUT
+   (bench)    |     |            |        |                    |        |       |
+             RST  DRAIN          C1    clamp PMOS            sink     [Cf]-----+
+              |                  |    (n-well on VCLAMP)   column_sinks, with the VREF replica
+             VPIX               VSS       VCLAMP
+
+The chain gain from FD to the column line follows from charge conservation
+on Y, G = C2/(C2 + Cp) x A1 x A2, where Cp is every other capacitance on Y,
+A1 the gain of SF1 near cut-off and A2 that of SF2 into the column line.
+The amplifier output is VCM + 4 (COL - VREF), and the S/H output is
+VCMSH + (VRH - AOUT) Csh/(Csh + Cb), so the held level rises with light.
+
+2 Pins
+======
+
+The analog blocks and their ports are listed in the next table. Every block
+is one hand-written SPICE subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Block
+     - Ports, in order
+     - Contents
+   * - pixel
+     - PD RST TX DRAIN SAMPLE CALB VCLAMP SEL COL VPIX VSS
+     - TX, RST, SF1, sample switch, C1, C2, clamp PMOS, SF2, SEL
+   * - pixel_tile
+     - PD00 PD01 PD10 PD11 RST TX DRAIN SAMPLE CALB VCLAMP SEL0 SEL1 COL0
+       COL1 VPIX VSS
+     - four pixels at a 14 um pitch, row r on SELr, column c on COLc
+   * - column_sinks
+     - COL0 COL1 VREF VCLAMP IBIAS VPIX VSS
+     - two cascoded 5 uA sinks, their bias from IBIAS, a replica SF2 for VREF
+   * - ota
+     - INP INN OUT IBIAS VDDA VSS
+     - folded cascode, NMOS input pair, 5 uA reference into IBIAS
+   * - column_amp
+     - COL VREF VCM AZ AMP OUT IBIAS VDDA VSS
+     - Cs = 1 pF, Cf = 0.25 pF, input, reset and amplify switches, one OTA
+   * - column_sh
+     - IN OUT VCMSH VRH SHT SHB SHH VDDA VSS
+     - Csh = 1 pF, top (SHT), bottom-plate (SHB) and hold (SHH) switches
+
+The supplies and references are given in the next table. VPIX and VDDA
+follow the corner's supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Pin
+     - Level
+     - Use
+   * - VPIX
+     - 1.71 to 1.89 V
+     - pixel supply, reset drain, DRAIN high level, SF2 drain, pixel line drivers
+   * - VDDA
+     - 1.71 to 1.89 V
+     - column amplifier, S/H and their line drivers
+   * - VCLAMP
+     - 1.40 V
+     - clamp level of Y and the clamp PMOS n-well
+   * - VCM
+     - 1.20 V
+     - OTA common mode, the amplifier's dark level
+   * - VCMSH, VRH
+     - 0.50 V, 1.30 V
+     - S/H bottom-plate level and hold level of the input plate
+   * - IBIAS (sinks)
+     - 2 uA in
+     - sink and replica reference
+   * - IBIAS (OTA)
+     - 5 uA in
+     - OTA reference, one per column
+
+The row sequencer (row_sequencer) and the row decoder (row_decoder) are
+synthesisable SystemVerilog. Their ports are listed below. Outputs are
+registered and change on the rising clock edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 50 MHz clock, one tick is 20 ns
+   * - rst_n
+     - in
+     - asynchronous reset, active low, puts every line at its idle level
+   * - start
+     - in
+     - runs frames while high, the current frame ends after its read
+   * - integration[15:0]
+     - in
+     - exposure in row slots of 4 us, taken while idle and as each read starts
+   * - rst, tx, sample
+     - out
+     - pixel RST, TX and SAMPLE lines, active high
+   * - drain_low
+     - out
+     - high pulls the DRAIN line low (DRAIN idles high)
+   * - calb
+     - out
+     - clamp line, the clamp is closed while it is low
+   * - row[ROW_BITS-1:0], sel_en
+     - out
+     - row address and select enable, decoded to SEL lines by row_decoder
+   * - az, amp
+     - out
+     - amplifier auto-zero and amplify switches
+   * - sht, shb, shh
+     - out
+     - S/H top, bottom-plate and hold switches (SHH idles closed)
+   * - done
+     - out
+     - one-tick pulse at the end of each frame's read
+
+3 Operation and timing
+======================
+
+Every edge falls on the 20 ns grid, and switches that must not overlap are
+separated by at least one tick. Outside their own steps RST, TX, SAMPLE and
+SEL idle low, CALB idles high (clamp open) and DRAIN idles high. The next
+table lists one frame in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 58 20
+
+   * - Step
+     - Signals
+     - Duration
+   * - Photodiode reset
+     - RST and TX high, released as RST low, DRAIN low, TX low, DRAIN high
+     - 1 us idle, one row slot under a read
+   * - Exposure
+     - idle levels, from TX falling after the photodiode reset to TX rising at
+       the transfer
+     - integration x 4 us
+   * - FD reset
+     - RST high
+     - 0.5 us
+   * - Reset sample
+     - CALB low and SAMPLE high, DRAIN low for 0.2 us, then SF1 charges X for
+       t1, CALB high at the end
+     - 0.2 us + 2.0 us
+   * - Transfer under precharge
+     - DRAIN low, TX high for 0.5 us, TX low, DRAIN high
+     - 0.7 us
+   * - Signal sample
+     - SF1 charges X for t2, then SAMPLE low
+     - 1.04 us
+   * - Row read, each row
+     - SEL high, AZ for 2 us, AMP, SHH opens, SHT and SHB close, SHB opens
+       (the sampling instant), SHT opens, SHH closes, SEL low
+     - 4 us
+
+t2 makes the charged capacitance per unit time of the two samples equal,
+t2 = t1 (C1 + C2 Cp/(C2 + Cp))/(C1 + C2), so that SF1's logarithmic settling
+leaves the same offset on X in both. The global phase takes 227 ticks
+(4.54 us). A read of 1024 rows takes 4.096 ms.
+
+The next frame's photodiode reset runs under the current read, with its RST
+and TX edges in the row gaps (SEL low, no amplifier or S/H edge). It is
+scheduled backwards from the next transfer. For a setting of n slots the
+reset rises as slot 1024 - n starts (slot 0 for a setting longer than the
+read) and is released at the end of that slot, and the global phase then
+waits until the exposure equals the setting. A setting longer than the read
+therefore delays the next global phase, and a setting of zero gives the
+shortest exposure, 144 ticks (2.88 us), with the reset after the read. The
+first frame after start has no read to wait for and gets the same exposure.
+The table gives the frame period at 1024 rows, from ``make sequencer_frame``
+(the sequencer testbench at 1024 rows, three frames at each setting).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Setting, slots
+     - Exposure
+     - Frame period
+     - Frame rate
+   * - 0
+     - 2.88 us
+     - 4.1016 ms
+     - 243.8 /s
+   * - 1
+     - 4.00 us
+     - 4.1017 ms
+     - 243.8 /s
+   * - 1021 and 1024
+     - 4.084 and 4.096 ms
+     - 4.1017 ms
+     - 243.8 /s
+   * - 1028 (longer than the read)
+     - 4.112 ms
+     - 4.1177 ms
+     - 242.9 /s
+
+The waveforms below are from the frame bench at typical in the readout
+configuration (the CI run of ``signoff run``). They show a start-up frame, a
+dark frame and a lit frame whose photodiode reset and exposure run under the
+dark frame's read, with the sequencer in d_cosim at two slots of exposure,
+four pixels at 25, 50, 75 and 95% of the 200 mV design swing, and the kit's
+standard cells as line drivers.
+
+.. image:: frame_typical.png
+   :width: 560
+
+4 Electrical characteristics
+============================
+
+The conditions are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V,
+-20 C, resistors and capacitors high) and fast_hot (ff, 1.89 V, 85 C, low).
+Rows stated at 85 C run at 85 C at every corner, and mismatch runs draw 8
+fixed-seed samples at typical. Every figure in the tables below comes from
+the last CI run of ``signoff run`` on the configuration named in the
+table's title, and the netlist column says whether it was simulated on the
+model, the schematic, the extracted layout or the routed logic. Where a row
+has several values at one corner (one per pixel), the least and the
+greatest are given. The table is written by tools/characteristics.py from the
+run's values.
+
+.. include:: characteristics.rst
+
+The read noise is an estimate from .noise and kT/C terms, because ngspice
+has no periodic noise analysis and its devices are silent in transient
+(section 5). The droop stretch row is missed. The leakage of the two minimum
+junctions on X and Y at 85 C is 20 to 30 times what 1 mV in 5 ms allows, and
+three recorded attempts reached 13.7 mV at best (design notes, section 6).
+Analog power counts VDDA and VPIX with the bench bias currents, and leaves
+out the logic and the line drivers.
+
+The frame bench runs the sequencer at two row slots of exposure. At one slot,
+where the global phase starts 1.16 us after the photodiode reset is
+released, the dark pedestal at fast_hot read +5.7 to +14.7 mV, outside its
+10 mV row, against -5.2 to +3.8 mV at two slots and -2.2 to +5.9 mV at four
+(scratch runs of the frame bench at fast_hot). The cause is not found yet,
+and the figure stays listed in signoff/pending (design notes, 1.12).
+
+5 Noise
+=======
+
+The read noise is worked from Eq. 11 to 13 of De Wit and Geurts (section 4),
+referred to the pixel output at 85 C (kT = 4.94e-21 J). Reset kT/C noise of
+FD cancels. The term on Y uses the upper bound of Eq. 11,
+sqrt(kT/(C1 C2/(C1 + C2) + Cp)) x A2, and the term on X is
+sqrt(kT/(C1 + C2 Cp/(C2 + Cp))) x C2/(C2 + Cp) x A2. The hand budget takes
+C1 = C2 = 60 fF (70 fF drawn, capacitors low), Cp = 3 fF and A2 = 0.85. The
+noise bench takes C1, C2, Cp and A2 from AC runs on the extracted tile, SF2,
+SEL and the sink from .noise at the column line with 1.5 pF and Cs on it, and
+SF1 flicker from .noise at its sampling bias through the CDS interval. The
+table compares the two at fast_hot, the worst corner (readout configuration,
+noise bench, extracted tile and sinks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term
+     - Hand budget
+     - Bench, fast_hot
+     - Bench, typical
+   * - C1, C2, Cp
+     - 60, 60, 3 fF
+     - 73.95, 64.65, 4.04 fF
+     - 83.68, 74.34, 4.07 fF
+   * - A2
+     - 0.85
+     - 0.8746
+     - 0.8694
+   * - kT/C on Y, upper bound
+     - 328 uV
+     - 313.3 uV
+     - 293.3 uV
+   * - kT/C on X
+     - 226 uV
+     - 207.6 uV
+     - 195.9 uV
+   * - SF1 flicker through the CDS interval
+     - 50 uV
+     - 4.7 uV
+     - 4.8 uV
+   * - SF2, SEL and sink
+     - 200 uV
+     - 100.2 uV
+     - 99.6 uV
+   * - Total, root sum of squares
+     - 449 uV
+     - 389.0 uV
+     - 366.5 uV
+
+The bench's capacitances are larger than the hand budget's because C1 also
+sees the sample switch and the wiring, and C2 its fringe. The follower
+terms came out well below the hand budget, so the kT/C terms dominate. A
+charge-conservation analysis of the read, with the charge frozen on Y and X
+and seen through C2 + Cp, would lower the term on Y by about a third, which
+neither figure takes.
+
+6 Column amplifier
+==================
+
+The amplifier drives Csh = 1 pF plus Cf (1 - beta) and wiring, about
+1.3 pF, with the S/H in track and a 50 fF next stage. The step response
+below is the settle bench at typical (schematic). The output settles to
+within 0.8 mV of a 0.8 V step in 643 ns.
+
+.. image:: amp_step.png
+   :width: 480
+
+The loop gain is taken with the loop broken at the OTA output, by voltage
+and current injection, in the reset phase (beta = 1) and the amplify phase.
+The plot is the amp_loop bench at typical (schematic). The OTA's DC gain is
+71.5 dB, and the unity-gain frequencies are 8.86 MHz in reset and 2.18 MHz in
+amplify, with 97.6 and 98.2 degrees of phase margin.
+
+.. image:: amp_loop.png
+   :width: 480
+
+7 Transfer curve and linearity
+==============================
+
+The swing bench reads the pixel output for twelve charge levels up to three
+times full scale on the extracted tile and sinks. The linear swing is the
+widest range from dark that stays within 1% of its straight-line fit, and
+the output must stay monotonic. The plot is the swing bench at typical.
+
+.. image:: transfer.png
+   :width: 480
+
+The column model gives the transfer curve over 81 levels, from dark to twice
+the charge that moves the column line by 200 mV, on the parameters that the
+model bench extracted at typical (``make model_transfer``). The amplifier
+clips at 0.367 V of FD, where the S/H reaches 1.678 V from a dark level of
+0.658 V. Below the clip the model is linear, and its S/H output spans
+1.02 V within 1%.
+
+.. image:: model_transfer.png
+   :width: 480
+
+The S/H's held level against a straight-line fit over its 0.4 to 1.3 V input
+is the sh_linearity row of section 4.
+
+8 Layout
+========
+
+The pixel tile and the column sinks are drawn by Magic Tcl scripts from the
+kit's device generators. Both are clean in KLayout's DRC deck and in
+Magic's full rules and match LVS (configurations pixel_tile and
+column_sinks). The table gives their sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Block
+     - Size
+     - Area
+   * - pixel_tile, 2 x 2 pixels
+     - 28.0 x 28.0 um
+     - 784 um2
+   * - column_sinks, two columns and the replica
+     - 28.8 x 14.3 um
+     - 411 um2
+
+Each pixel has C2 (Y) and C1 (VSS) as two top plates on one shared metal3
+plate (X), the row lines on metal1 under the plate with a VSS shield on
+metal2 between, and the column line on metal5. The sinks are rows of
+identical 0.5 um fingers, so that their narrow-width threshold shifts match.
+
+.. image:: layout_pixel_tile.png
+   :width: 360
+
+.. image:: layout_column_sinks.png
+   :width: 360
+
+9 Real-number model
+===================
+
+The column model is a real-number SystemVerilog description of one column,
+one module for each block: the pixel with its in-pixel CDS, the column line
+with SF2, the column amplifier and the S/H. It is event driven and written
+as the equations of section 1, with charge conservation on Y, the two
+follower gains, Cs/Cf, the S/H's charge sharing, the output range limits and
+the dark pedestal. Its equations and parameters are set out on its own page
+(Column model, sections 2 and 3).
+
+At each corner the model bench simulates the pixel, the column line, the
+amplifier and the S/H through the run's netlists to set the parameters, runs
+the model in Icarus and the transistor chain on the same FD step of about
+100 mV, and prints the distance between the two chain gains. The table gives
+the figures (readout configuration, model bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Model chain gain (V/V)
+     - 0.7359
+     - 0.7291
+     - 0.7327
+   * - Transistor chain gain (V/V)
+     - 0.7365
+     - 0.7295
+     - 0.7332
+   * - Model error (%), at most 3
+     - 0.087
+     - 0.048
+     - 0.074
+   * - A1, KY, A2
+     - 0.8828, 0.9398, 0.8870
+     - 0.8725, 0.9470, 0.8823
+     - 0.8868, 0.9347, 0.8839
+   * - AMP_GAIN, SH_GAIN
+     - 3.995, 0.9386
+     - 3.996, 0.9450
+     - 3.994, 0.9310
+
+10 Sequencer
+============
+
+The sequencer testbench runs the sequencer, the row decoder and the column
+model at 8 rows in Icarus and checks itself. It sets 0, 1, 5, 8 and 12 row
+slots of exposure in turn, and runs the first frame after start and two
+overlapped frames at each, with a photocurrent in each row that steps from
+dark to 80% of full scale. The table lists what it checks and how often
+(readout configuration, sequencer bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Check
+     - Count
+     - Failed
+   * - Edge order and length of every global step and row read
+     - 1530
+     - 0
+   * - Switches that must not be on together, and global edges in row gaps,
+       on every tick
+     - 34729
+     - 0
+   * - Each row read once per frame, in order, and done after the last row
+     - 135
+     - 0
+   * - Exposure within one row slot of the setting, first frames and
+       overlapped frames
+     - 5 and 10
+     - 0
+   * - Held S/H level against the light and exposure the row was given,
+       within 2 mV
+     - 120
+     - 0
+
+The worst exposure error is 2.88 us, at a setting of zero. The reset test
+asserts rst_n from the first instant and again in the middle of a read, off
+the clock edge, and looks at every output bit each nanosecond. It found no
+unknown output in 64349 looks, and every line sat at its idle level while
+reset was held.
+
+The sequencer goes through the kit's stock OpenROAD flow for 1024 rows at
+50 MHz on sky130hd, with placement, the clock tree and routing repaired at
+the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and
+a 5% derate. The table gives the result (readout configuration,
+sequencer_flow bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Cells, fill and tap cells left out
+     - 1033
+   * - Core area
+     - 20364.5 um2
+   * - Routing violations
+     - 0
+   * - Worst setup slack, both corners
+     - +1.017 ns
+   * - Worst hold slack, both corners
+     - +0.193 ns
+
+11 Verification
+===============
+
+CI runs the unit tests and ``signoff run`` on every configuration. The
+planted faults in the table below are each patched into a copy of the
+project, which must then fail the named row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - sf1_drain_on_vpix
+     - SF1's drain on VPIX instead of DRAIN, schematic and layout
+     - chain_gain
+   * - clamp_well_on_vpix
+     - clamp n-well on VPIX in the layout only
+     - LVS of pixel_tile
+   * - c2_top_plate_on_vss
+     - C2 drawn as a copy of C1, top plate on VSS, schematic and layout
+     - chain_gain, and model_chain_gain
+   * - sht_opens_before_shb
+     - the S/H top switch opening one tick before the bottom-plate switch
+     - sequencer_bench
+
+The stretch row droop stays missed after three recorded attempts, with a
+best figure of 13.7 mV against 1 mV.

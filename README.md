@@ -35,8 +35,14 @@ The blocks and their files are listed in the table below.
 | Folded-cascode OTA | cells/ota.sp | INP INN OUT IBIAS VDDA VSS |
 | Column amplifier, gain 4 | cells/column_amp.sp | COL VREF VCM AZ AMP OUT IBIAS VDDA VSS |
 | Inverting bottom-plate sample-and-hold | cells/column_sh.sp | IN OUT VCMSH VRH SHT SHB SHH VDDA VSS |
-| Row sequencer | logic/row_sequencer.sv | clk rst_n start, rst tx drain_low sample calb sel az amp sht shb shh done |
+| Row sequencer | logic/row_sequencer.sv | clk rst_n start integration[15:0], rst tx drain_low sample calb row sel_en az amp sht shb shh done |
+| Row decoder | logic/row_decoder.sv | row sel_en, sel |
+| Column model | model/readout_column.sv and one file per block | the control lines, light per row, col aout shout |
 | Photodiode bench model | benches/models/ppd.sp | PD VSS |
+
+The [datasheet](doc/datasheet.rst) gives the pins, the timing, every figure
+at every corner and mismatch sample, the noise budget, the curves, the
+layouts, the model's agreement and the sequencer's timing and area.
 
 ## 2 Results
 
@@ -61,16 +67,30 @@ the worst figure's distance to its limit, as a share of the limit.
 | amp_phase_margin (deg) | amp_loop | at least 60 | 97.6 | 102.7 | 91.6 | 53% |
 | column_power (uW) | frame | at most 180 | 62.8 | | | 65% |
 | frame_typical (V/V) | frame | 2.0 to 4.0 | 2.739 | | | 32% |
-| frame (V/V) | frame | 2.0 to 4.0 | 2.739 | 2.738 | 2.592 | 30% |
-| frame_mismatch, 8 samples (V/V) | frame | 2.0 to 4.0 | 2.711 to 2.742 | | | 31% |
-| dark_level, own (V) | frame | 0.25 to 1.41 | 1.167 to 1.190 | 1.167 to 1.187 | 1.175 to 1.206 | 14% |
-| dark_level_mismatch, own (V) | frame | 0.25 to 1.41 | 1.119 to 1.255 | | | 11% |
-| full_scale_level, own (V) | frame | 0.25 to 1.41 | 0.367 to 0.390 | 0.368 to 0.387 | 0.374 to 0.405 | 47% |
-| full_scale_level_mismatch, own (V) | frame | 0.25 to 1.41 | 0.320 to 0.456 | | | 28% |
-| dark_pedestal, own (mV) | frame | -10 to +10 | -7.4 to -0.8 | -8.0 to -2.4 | -4.2 to +4.7 | 20% |
+| frame (V/V) | frame | 2.0 to 4.0 | 2.739 | 2.737 | 2.605 | 30% |
+| frame_mismatch, 8 samples (V/V) | frame | 2.0 to 4.0 | 2.714 to 2.742 | | | 31% |
+| model_agreement (%) | model | at most 3 | 0.087 | 0.048 | 0.074 | 97% |
+| sequencer_bench, failed checks | sequencer | 0 | 0 | | | met |
+| sequencer_reset, unknown outputs | sequencer | 0 | 0 | | | met |
+| sequencer_routed, violations | sequencer_flow | 0 | 0 | | | met |
+| sequencer_setup (ns) | sequencer_flow | at least 0 | +1.017 | | | met |
+| sequencer_hold (ns) | sequencer_flow | at least 0 | +0.193 | | | met |
+| model_chain_gain, own (V/V) | model | at least 0.50 | 0.736 | 0.729 | 0.733 | 46% |
+| exposure_first_frame, own (us) | sequencer | at most 4.0 | 2.88 | | | 28% |
+| exposure_overlapped, own (us) | sequencer | at most 4.0 | 2.88 | | | 28% |
+| dark_level, own (V) | frame | 0.25 to 1.41 | 1.179 to 1.203 | 1.163 to 1.184 | 1.172 to 1.203 | 15% |
+| dark_level_mismatch, own (V) | frame | 0.25 to 1.41 | 1.113 to 1.274 | | | 10% |
+| full_scale_level, own (V) | frame | 0.25 to 1.41 | 0.380 to 0.403 | 0.364 to 0.385 | 0.371 to 0.402 | 45% |
+| full_scale_level_mismatch, own (V) | frame | 0.25 to 1.41 | 0.313 to 0.475 | | | 25% |
+| dark_pedestal, own (mV) | frame | -10 to +10 | -3.7 to +3.0 | -9.4 to -3.1 | -5.2 to +3.8 | 6% |
 | sh_linearity, own (mV) | sh_linearity | at most 0.3 | 0.0031 | 0.0032 | 0.0029 | 99% |
 | read_noise_stretch (uV rms) | noise | at most 400 | 366.5 | 344.5 | 389.0 | met (stretch) |
-| droop at 85 C (mV) | droop | at most 1.0 | 16.4 | 11.8 | 14.1 | missed (stretch) |
+| droop at 85 C (mV) | droop | at most 1.0 | 14.1 | 11.8 | 16.4 | missed (stretch) |
+
+The model, sequencer and flow figures are from the column model, the RTL
+with the model in Icarus, and the routed sequencer at 1024 rows (1033 cells,
+20364.5 um2 core, timed at the ss 100 C and ff -40 C Liberty corners with a
+5% derate). The frame bench runs the sequencer at two row slots of exposure.
 
 The drawn blocks have their own configurations, signoff/pixel_tile.toml and
 signoff/column_sinks.toml (kind analog). Both pass DRC in KLayout's deck and
@@ -96,28 +116,34 @@ for the hold, and that sequence stays inside the 0.3 mV bound (0.07 to
 0.17 mV), so the bench does not show it failing. Both are written up in the
 design notes.
 
-The real-number model, the sequencer's exposure input, its own testbench and
-reset test, and its OpenROAD flow are not built yet, so their rows stand open
-in signoff/pending together with the datasheet and the model and logic
-faults.
+At one row slot of exposure the frame bench's dark pedestal at fast_hot
+reads +5.7 to +14.7 mV, outside its 10 mV row, and its cause is not found
+yet. It stands in signoff/pending as a listed miss, with the droop stretch
+row and the S/H case above.
 
 ## 3 Use
 
 The make targets below serve a fresh machine, from the repository root.
 
 ```
-make            # whole chain at typical, writes doc/frame_typical.png
-make test       # unit tests, signoff run on every configuration in signoff/, pending list
-make layout     # pixel_tile and column_sinks GDS under build/layout/
-make layout_png # the layout pictures in doc/
-make crossings  # shortest bench of each block at the crossings, outside CI
-make power_up   # supply ramps in all six orders, outside CI
+make                 # whole chain at typical, writes doc/frame_typical.png
+make test            # unit tests, signoff run on every configuration, datasheet scripts, pending list
+make layout          # pixel_tile and column_sinks GDS under build/layout/
+make layout_png      # the layout pictures in doc/
+make sequencer       # sequencer testbench and reset test at 8 rows
+make sequencer_frame # the same at 1024 rows, a whole frame's timing, outside CI
+make model_transfer  # the column model's transfer curve over 81 levels, outside CI
+make plots           # datasheet curves in doc/ from the last sign-off run
+make characteristics # the datasheet's characteristics table from the last sign-off run
+make crossings       # shortest bench of each block at the crossings, outside CI
+make power_up        # supply ramps in all six orders, outside CI
 ```
 
 The project needs ngspice 45 with d_cosim and the Icarus ivlng shim, Icarus
-Verilog, Magic, Netgen, KLayout with its Python module, the sky130A PDK under
-$PDK_ROOT, Python 3 with numpy, matplotlib and pytest, and `signoff`, the
-project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run`
+Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD and Yosys with
+OpenROAD-flow-scripts under $FLOW_HOME, the sky130A PDK under $PDK_ROOT,
+Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's
+sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. While rows or parts stand in signoff/pending, the verdict is
 `SIGNOFF OPEN`. `.ci/run` checks for the tools, installs the Python packages
 and calls `make test`.
@@ -131,9 +157,10 @@ One bench at one corner runs with
 |---|---|
 | cells/ | one SPICE subcircuit per block |
 | benches/ | ngspice testbenches, the photodiode model and the sequencer harness |
-| logic/ | the row sequencer |
+| logic/ | the row sequencer and decoder, their testbench and reset test, and the OpenROAD flow script in logic/flow/ |
+| model/ | the real-number column model, one module per block, and its page |
 | layout/ | one Magic Tcl script per drawn block |
 | tools/ | Python measurement code run after the benches |
 | signoff/ | readout.toml, the locked readout.limits.toml, one analog configuration per drawn block, the crossings configuration and the pending list |
 | tests/ | pytest tests, cases/ and faults/ |
-| doc/ | design review table, design notes and plots |
+| doc/ | the [datasheet](doc/datasheet.rst), design review table, design notes and plots |
