@@ -136,10 +136,13 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    -5.2 to +3.8 and -2.2 to +5.9 mV. The dark FD movement between the ends
    of the two samples is 3.5 mV at one slot and 13 to 17 mV at two and four.
    The photodiode well holds the same charge before each transfer (80 and
-   81 aC), so the difference lies in the transfer itself. The cause is not
-   found yet. The frame bench runs at two slots, whose exposure spans the
-   dark frame's whole read, and the one-slot figure stays in signoff/pending
-   as a listed miss.
+   81 aC), and FD starts the global FD reset at the same 1.689 V. FD ends
+   that reset 6 mV higher at one slot, and its step at the transfer is
+   13.6 mV smaller. SF1's source node, discharged by the release's DRAIN
+   pulse and still recharging through SF1 when the global phase starts,
+   is the likely path into FD, but this is not shown yet. The frame bench
+   runs at two slots, whose exposure spans the dark frame's whole read, and
+   the one-slot figure stays in signoff/pending as a listed miss.
 
 2 Column amplifier and OTA
 ==========================

@@ -4,7 +4,7 @@
 
 import pytest
 
-from tools.runlog import read_figures
+from tools.runlog import log_errors, read_figures, signoff_environment
 
 LOG = """Circuit: gain
 fd_rst_dark         =  1.253000e+00
@@ -43,3 +43,18 @@ def test_nan_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_figures(tmp_path / "absent.log", ["out_lit"])
+
+
+def test_log_errors_lets_only_the_recovered_gmin_warning_through():
+    text = "Warning: Dynamic gmin stepping failed\nTrying true gmin stepping\nsettle_ns = 600\n"
+    assert log_errors(text) == []
+    assert log_errors(text + "Error: no such vector v(out)\n") == ["Error: no such vector v(out)"]
+    assert log_errors("Warning: true gmin stepping failed\n") == ["Warning: true gmin stepping failed"]
+
+
+def test_signoff_environment_fails_on_a_missing_variable(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert signoff_environment(["SIGNOFF_DIR"]) == {"SIGNOFF_DIR": "/tmp/run"}
+    with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
+        signoff_environment(["SIGNOFF_DIR", "SIGNOFF_HEADER"])

@@ -6,7 +6,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,12 +18,7 @@ from tools.model_params import (
 )
 from tools.model_run import ROOT, run_model
 from tools.noise_bench import pixel_node
-from tools.runlog import read_figures
-
-ERROR = re.compile(r"error|abort|fail|singular|too small|not found|no such", re.IGNORECASE)
-# A failed dynamic gmin step is followed by true gmin and source stepping,
-# which report their own failure, so that one warning alone is let through.
-RECOVERED = re.compile(r"^Warning: Dynamic gmin stepping failed$")
+from tools.runlog import read_figures, run_deck, signoff_environment
 
 # ---------------------------------------------------------------- conditions
 CHARGE       = 0.15e-15    # C, about 100 mV at FD, as the gain bench
@@ -47,23 +41,6 @@ AMP_LOW      = -0.35
 TICK = 20e-9
 SLOT = {"az_on": 4, "az_off": 104, "amp_on": 105, "shh_off": 106, "track_on": 107,
         "shb_off": 193, "sht_off": 194, "shh_on": 195, "amp_off": 196}
-
-
-def run_deck(folder, name, text):
-    """Run one deck in batch mode and return its log, failing on any error."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} on {deck}")
-    lines = [line.strip() for line in log.read_text().splitlines()]
-    bad = [line for line in lines if ERROR.search(line) and not RECOVERED.match(line)]
-    if bad:
-        raise RuntimeError(f"{log}: {bad[0]}")
-    return log
 
 
 def header_lines(header, netlist):
@@ -252,14 +229,6 @@ def chain_deck(header, netlist, nodes):
 
 # ---------------------------------------------------------------- main
 
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError(f"not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
 def check_netlist(netlist):
     """The decks take every cell but the column amplifier's network and the S/H from the netlist."""
     text = netlist.read_text().lower()
@@ -269,7 +238,7 @@ def check_netlist(netlist):
 
 
 def main():
-    env = environment()
+    env = signoff_environment(["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).resolve()
     netlist = Path(env["SIGNOFF_NETLIST"]).resolve()

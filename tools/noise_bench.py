@@ -12,7 +12,6 @@ simulated capacitances and the follower terms come from .noise."""
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tools.noise import BOLTZMANN, ZERO_CELSIUS, ktc_terms, read_noise
 from tools.noise_spectrum import read_ascii_raw, sampled_difference_rms, summed_density
-from tools.runlog import read_figures
+from tools.runlog import read_figures, run_deck, signoff_environment
 
 # ---------------------------------------------------------------- read conditions
 VCLAMP         = 1.40      # V, Y dark level
@@ -40,7 +39,6 @@ FD_SETTLE      = 0.7e-6    # s, FD read after a 0.5 us soft reset
 
 ELECTRON_CHARGE = 1.602176634e-19
 DRIVER = "1k"
-ERROR = re.compile(r"error|abort|fail|singular|too small|not found|no such", re.IGNORECASE)
 
 
 def pixel_node(netlist, pixel, net):
@@ -60,22 +58,6 @@ def pixel_node(netlist, pixel, net):
     if not re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", match.group(0)):
         raise ValueError(f"{netlist}: net {flat} not found in pixel_tile")
     return f"xtile.{flat}"
-
-
-def run_deck(folder, name, text):
-    """Run one deck in batch mode and return its log, failing on any error."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} on {deck}")
-    bad = [line for line in log.read_text().splitlines() if ERROR.search(line)]
-    if bad:
-        raise RuntimeError(f"{log}: {bad[0].strip()}")
-    return log
 
 
 def header_lines(header, netlist):
@@ -191,16 +173,8 @@ def sample_deck(header, netlist, nodes, fd_level, current):
 
 # ---------------------------------------------------------------- main
 
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError(f"not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
 def main():
-    env = environment()
+    env = signoff_environment(["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"])
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).resolve()
     netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
