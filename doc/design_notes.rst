@@ -140,9 +140,18 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    that reset 6 mV higher at one slot, and its step at the transfer is
    13.6 mV smaller. SF1's source node, discharged by the release's DRAIN
    pulse and still recharging through SF1 when the global phase starts,
-   is the likely path into FD, but this is not shown yet. The frame bench
-   runs at two slots, whose exposure spans the dark frame's whole read, and
-   the one-slot figure stays in signoff/pending as a listed miss.
+   is the likely path into FD, but this is not shown yet. Two more scratch
+   runs at one slot and fast_hot were made. Without the release's DRAIN
+   pulse FD moved -228 mV in the dark, so that pulse stays (1.8). A 1 us FD
+   reset, which starts the global phase 0.66 us after the release, read
+   +7.2 to +16.3 mV, worse. The dark FD movement rises with the time from
+   the release to the FD reset (1 mV at 0.66 us, 3.5 mV at 1.16 us, 13 to
+   17 mV beyond 5 us), so a fixed settling time before the FD reset would
+   hold the pedestal, but it would raise the shortest exposure above one
+   row slot, and a setting of zero would miss the exposure rows. That
+   trade is not made yet. The frame bench runs at two slots, whose exposure
+   spans the dark frame's whole read, and the one-slot figure stays in
+   signoff/pending as a listed miss.
 
 2 Column amplifier and OTA
 ==========================
