@@ -4,7 +4,7 @@
 
 import pytest
 
-from tools.runlog import log_errors, read_figures, signoff_environment
+from tools.runlog import log_errors, print_figures, read_figures, signoff_environment
 
 LOG = """Circuit: gain
 fd_rst_dark         =  1.253000e+00
@@ -58,3 +58,11 @@ def test_signoff_environment_fails_on_a_missing_variable(monkeypatch):
     assert signoff_environment(["SIGNOFF_DIR"]) == {"SIGNOFF_DIR": "/tmp/run"}
     with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
         signoff_environment(["SIGNOFF_DIR", "SIGNOFF_HEADER"])
+
+
+def test_print_figures_aligns_and_prints_nothing_when_one_is_not_finite(capsys):
+    print_figures([("a1", 0.8828, "{:.4f}"), ("read_noise_uv", 366.5, "{:.1f}")])
+    assert capsys.readouterr().out.splitlines() == ["a1            = 0.8828", "read_noise_uv = 366.5"]
+    with pytest.raises(ValueError, match="a2"):
+        print_figures([("a1", 0.88, "{:.2f}"), ("a2", float("nan"), "{:.2f}")])
+    assert capsys.readouterr().out == ""

@@ -3,7 +3,6 @@
 # model_bench.py - column model against the transistor chain
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import re
 import sys
@@ -18,7 +17,7 @@ from tools.model_params import (
 )
 from tools.model_run import ROOT, run_model
 from tools.noise_bench import pixel_node
-from tools.runlog import read_figures, run_deck, signoff_environment
+from tools.runlog import print_figures, read_figures, run_deck, signoff_environment
 
 # ---------------------------------------------------------------- conditions
 CHARGE       = 0.15e-15    # C, about 100 mV at FD, as the gain bench
@@ -319,11 +318,7 @@ def main():
         ("model_dark_col_v", rows[0]["col"],                      "{:.4f}"),
         ("dark_col_v",       figures["col_dark"],                 "{:.4f}"),
     ]
-    for name, value, form in rows_out:
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-    for name, value, form in rows_out:
-        print(f"{name:<17} = {form.format(value)}")
+    print_figures(rows_out)
 
 
 if __name__ == "__main__":

@@ -19,6 +19,7 @@ import numpy as np
 from tools.linearity import fit_line, linear_swing
 from tools.model_params import read_parameters
 from tools.model_run import run_model
+from tools.runlog import print_figures
 
 LEVELS      = 81      # dark and 80 steps
 SPAN        = 2.0     # last level, in charges of full scale
@@ -132,10 +133,7 @@ def main():
         ("sh_dark_v",          shout[0],                                      "{:.4f}"),
         ("sh_last_v",          shout[-1],                                     "{:.4f}"),
     ]
-    for name, value, form in figures:
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        print(f"{name:<18} = {form.format(value)}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

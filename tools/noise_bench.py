@@ -9,7 +9,6 @@ Efficiency", section 4. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the sampled terms are kT/C terms on
 simulated capacitances and the follower terms come from .noise."""
 
-import math
 import os
 import re
 import sys
@@ -19,7 +18,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tools.noise import BOLTZMANN, ZERO_CELSIUS, ktc_terms, read_noise
 from tools.noise_spectrum import read_ascii_raw, sampled_difference_rms, summed_density
-from tools.runlog import read_figures, run_deck, signoff_environment
+from tools.runlog import print_figures, read_figures, run_deck, signoff_environment
 
 # ---------------------------------------------------------------- read conditions
 VCLAMP         = 1.40      # V, Y dark level
@@ -223,10 +222,7 @@ def main():
         ("sf2_noise_uv",   sf2 * 1e6,       "{:.1f}"),
         ("read_noise_uv",  total * 1e6,     "{:.1f}"),
     ]
-    for name, value, form in rows:
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        print(f"{name:<15} = {form.format(value)}")
+    print_figures(rows)
 
 
 if __name__ == "__main__":

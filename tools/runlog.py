@@ -86,3 +86,13 @@ def signoff_environment(names):
     if missing:
         raise RuntimeError(f"not set: {', '.join(missing)}")
     return {name: os.environ[name] for name in names}
+
+
+def print_figures(rows):
+    """Print (name, value, format) rows as "name = value", once all are finite."""
+    bad = [name for name, value, _ in rows if not math.isfinite(value)]
+    if bad:
+        raise ValueError(f"{', '.join(bad)} not finite")
+    width = max(len(name) for name, _, _ in rows)
+    for name, value, form in rows:
+        print(f"{name:<{width}} = {form.format(value)}")
