@@ -22,7 +22,7 @@ frame: cosim layout
 
 # ---------------------------------------------------------------- layout
 # Each drawn block is one Magic Tcl script that writes build/layout/CELL.gds.
-LAYOUTS = column_sinks pixel_tile
+LAYOUTS = column_sinks pixel_tile ota column_amp_network column_sh
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -115,7 +115,7 @@ PLOT_RUNS    ?= build/signoff/readout/spec
 SIGNOFF_RUNS ?= build/signoff
 DOC_OUT      ?= doc
 
-.PHONY: plots characteristics datasheet_check
+.PHONY: plots characteristics tails datasheet_check
 
 plots:
 	mkdir -p $(DOC_OUT)
@@ -129,10 +129,20 @@ characteristics:
 	$(PYTHON) tools/characteristics.py $(DOC_OUT)/characteristics.rst \
 	    signoff/readout.toml=$(SIGNOFF_RUNS)/readout/spec/values.csv \
 	    signoff/pixel_tile.toml=$(SIGNOFF_RUNS)/pixel_tile/spec/values.csv \
-	    signoff/column_sinks.toml=$(SIGNOFF_RUNS)/column_sinks/spec/values.csv
+	    signoff/column_sinks.toml=$(SIGNOFF_RUNS)/column_sinks/spec/values.csv \
+	    signoff/ota.toml=$(SIGNOFF_RUNS)/ota/spec/values.csv \
+	    signoff/column_amp_network.toml=$(SIGNOFF_RUNS)/column_amp_network/spec/values.csv \
+	    signoff/column_sh.toml=$(SIGNOFF_RUNS)/column_sh/spec/values.csv
+
+# dark and full-scale levels 4.5 standard deviations about their mean
+tails:
+	mkdir -p $(DOC_OUT)
+	$(PYTHON) tools/sigma_tail.py $(SIGNOFF_RUNS)/readout/spec/values.csv \
+	    dark_level_mismatch full_scale_level_mismatch >$(DOC_OUT)/mismatch_tails.txt
+	cat $(DOC_OUT)/mismatch_tails.txt
 
 datasheet_check:
-	$(MAKE) plots characteristics DOC_OUT=build/doc
+	$(MAKE) plots characteristics tails DOC_OUT=build/doc
 
 # ---------------------------------------------------------------- model
 # The column model's transfer curve at typical, on the parameters that the

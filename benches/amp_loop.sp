@@ -34,12 +34,12 @@ Rpix1   col1_src  col1      20k
 Ccol1   col1      0         1.5p
 Vaz1    az1_src   0         {vdd}
 Raz1    az1_src   az1       1k
-Vamp1   amp1_src  0         0
-Ramp1   amp1_src  amp1      1k
+Vinref1  inref1_src  0         0
+Rinref1  inref1_src  inref1      1k
 Xota1   vcm inn1 ota1 ibias1 vdda 0 ota
 Vp1     ota1      out1      dc 0 ac 1
 Iz1     0         ota1      dc 0 ac 0
-Xnet1   col1 vref az1 amp1 out1 inn1 vdda 0 column_amp_network
+Xnet1   col1 vref az1 az1 inref1 out1 inn1 vdda 0 column_amp_network
 Xsh1    out1 shout1 vcmsh vrh vdda vdda 0 vdda 0 column_sh
 Cnext1  shout1    0         50f
 
@@ -52,12 +52,12 @@ Rpix2   col2_src  col2      20k
 Ccol2   col2      0         1.5p
 Vaz2    az2_src   0         0
 Raz2    az2_src   az2       1k
-Vamp2   amp2_src  0         {vdd}
-Ramp2   amp2_src  amp2      1k
+Vinref2  inref2_src  0         {vdd}
+Rinref2  inref2_src  inref2      1k
 Xota2   vcm inn2 ota2 ibias2 vdda 0 ota
 Vp2     ota2      out2      dc 0 ac 1
 Iz2     0         ota2      dc 0 ac 0
-Xnet2   col2 vref az2 amp2 out2 inn2 vdda 0 column_amp_network
+Xnet2   col2 vref az2 az2 inref2 out2 inn2 vdda 0 column_amp_network
 Xsh2    out2 shout2 vcmsh vrh vdda vdda 0 vdda 0 column_sh
 Cnext2  shout2    0         50f
 Lhold   out2      hold      1e9

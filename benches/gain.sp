@@ -18,6 +18,6 @@ meas tran fd_rst_lit   find v(xtile.x10.fd) at=5.70u
 meas tran fd_sig_lit   find v(xtile.x10.fd) at=7.46u
 meas tran out_dark     find v(col0) at=11.40u
 meas tran out_lit      find v(col0) at=15.40u
-meas tran vref_level   find v(vref) at=11.40u
+meas tran vref_level   find v(vref0) at=11.40u
 .endc
 .end

@@ -46,6 +46,7 @@ Rcmsh   vcmsh_s vcmsh 100
 Brh     vrh_s   0 V = min(1.30, v(vdda))
 Rrh     vrh_s   vrh 100
 Bsink   vpix    ibsink I = 2u*tanh(max(v(vpix, ibsink), 0)/0.1)
+Bsink1  vpix    ibsink1 I = 2u*tanh(max(v(vpix, ibsink1), 0)/0.1)
 Bota    vdda    ibota  I = 5u*tanh(max(v(vdda, ibota), 0)/0.1)
 
 * ---------------------------------------------------------------- control lines at idle
@@ -58,27 +59,29 @@ Xcalb   vdrvp 0 0 vdrvp vdrvp calb   sky130_fd_sc_hd__buf_4
 Xsel0   0     0 0 vdrvp vdrvp sel0   sky130_fd_sc_hd__buf_4
 Xsel1   0     0 0 vdrvp vdrvp sel1   sky130_fd_sc_hd__buf_4
 Xaz     0     0 0 vdrva vdrva az     sky130_fd_sc_hd__buf_4
-Xamp    0     0 0 vdrva vdrva amp    sky130_fd_sc_hd__buf_4
+Xincol  0     0 0 vdrva vdrva incol  sky130_fd_sc_hd__buf_4
+Xinref  0     0 0 vdrva vdrva inref  sky130_fd_sc_hd__buf_4
 Xsht    0     0 0 vdrva vdrva sht    sky130_fd_sc_hd__buf_4
 Xshb    0     0 0 vdrva vdrva shb    sky130_fd_sc_hd__buf_4
 Xshh    vdrva 0 0 vdrva vdrva shh    sky130_fd_sc_hd__buf_4
 
 * ---------------------------------------------------------------- photodiodes, dark
 .include $ROOT/benches/models/ppd.sp
-Xpd00 pd00 0 ppd q=0
-Xpd01 pd01 0 ppd q=0
-Xpd10 pd10 0 ppd q=0
-Xpd11 pd11 0 ppd q=0
+Xpd00 pd00 tx 0 ppd q=0
+Xpd01 pd01 tx 0 ppd q=0
+Xpd10 pd10 tx 0 ppd q=0
+Xpd11 pd11 tx 0 ppd q=0
 
 * ---------------------------------------------------------------- pixel tile and column sinks
 Xtile pd00 pd01 pd10 pd11 rst tx drain sample calb vcl sel0 sel1 col0 col1 vpix 0 pixel_tile
-Xsink col0 col1 vref vcl ibsink vpix 0 column_sinks
+Xsink0 col0 vref vcl ibsink vpix 0 column_sinks
+Xsink1 col1 vref1 vcl ibsink1 vpix 0 column_sinks
 Ccol0 col0 0 1.5p
 Ccol1 col1 0 1.5p
 
 * ---------------------------------------------------------------- column amplifier and sample-and-hold
 .include $ROOT/cells/column_amp.sp
-Xamp0 col0 vref vcm az amp aout0 ibota vdda 0 column_amp
+Xamp0 col0 vref vcm az incol inref aout0 ibota vdda 0 column_amp
 Xsh0  aout0 shout0 vcmsh vrh sht shb shh vdda 0 column_sh
 Cadc0 shout0 0 50f
 

@@ -5,11 +5,11 @@ reset_step - pixel output shift for a step in FD reset level
 
 * The FD reset level is stepped through RST's own rail with VPIX held, since
 * a step on VPIX would reach the column line through SEL and SF2 and hide the
-* CDS residue. Pixel 00 stays dark and pixel 10, on the same column, sits at
-* about half swing. Each output shift is scaled to exactly 20 mV at its own
-* FD, and the worse of the two is the figure.
+* CDS residue. Pixel 00 stays dark, pixel 10 sits near half swing and pixel
+* 01 at the full 200 mV of the linear swing. Each output shift is scaled to
+* exactly 20 mV at its own FD, and the worst of the three is the figure.
 
-.param q00=0 q01=0 q10=0.24f q11=0 drst=0 rip=0 rphase=0 t_again=1 t_pdr=1
+.param q00=0 q01=0.50f q10=0.24f q11=0 drst=0 rip=0 rphase=0 t_again=1 t_pdr=1
 .include $ROOT/benches/models/pixel_phase.sp
 
 * The shift is a few hundred uV between two runs with their own time steps.
@@ -17,16 +17,23 @@ reset_step - pixel output shift for a step in FD reset level
 .options reltol=1e-5 vntol=1e-8 abstol=1e-15 chgtol=1e-17
 
 .control
-save v(xtile.x00.fd) v(xtile.x10.fd) v(col0)
+save v(xtile.x00.fd) v(xtile.x10.fd) v(xtile.x01.fd) v(xtile.x00.x) v(xtile.x10.x) v(xtile.x01.x) v(col0) v(col1)
 
 * ---------------------------------------------------------------- reference
 alterparam drst=0
 reset
 tran 5n 15.6u
 meas tran fd_dark_ref  find v(xtile.x00.fd) at=5.70u
-meas tran fd_lit_ref   find v(xtile.x10.fd) at=5.70u
+meas tran fd_half_ref  find v(xtile.x10.fd) at=5.70u
+meas tran fd_full_ref  find v(xtile.x01.fd) at=5.70u
+meas tran fds_half_ref find v(xtile.x10.fd) at=7.46u
+meas tran fds_full_ref find v(xtile.x01.fd) at=7.46u
+meas tran xr_full_ref  find v(xtile.x01.x) at=5.70u
+meas tran xs_full_ref  find v(xtile.x01.x) at=7.46u
 meas tran out_dark_ref find v(col0) at=11.40u
-meas tran out_lit_ref  find v(col0) at=15.40u
+meas tran out_half_ref find v(col0) at=15.40u
+meas tran out_full_ref find v(col1) at=11.40u
+meas tran out_fdark_ref find v(col1) at=15.40u
 set ref = $curplot
 
 * ---------------------------------------------------------------- stepped rail
@@ -36,20 +43,43 @@ alterparam drst=25m
 reset
 tran 5n 15.6u
 meas tran fd_dark_step  find v(xtile.x00.fd) at=5.70u
-meas tran fd_lit_step   find v(xtile.x10.fd) at=5.70u
+meas tran fd_half_step  find v(xtile.x10.fd) at=5.70u
+meas tran fd_full_step  find v(xtile.x01.fd) at=5.70u
+meas tran fds_half_step find v(xtile.x10.fd) at=7.46u
+meas tran fds_full_step find v(xtile.x01.fd) at=7.46u
+meas tran xr_full_step  find v(xtile.x01.x) at=5.70u
+meas tran xs_full_step  find v(xtile.x01.x) at=7.46u
 meas tran out_dark_step find v(col0) at=11.40u
-meas tran out_lit_step  find v(col0) at=15.40u
+meas tran out_half_step find v(col0) at=15.40u
+meas tran out_full_step find v(col1) at=11.40u
 
 * ---------------------------------------------------------------- shifts, mV
 let fd_shift_dark_mv  = 1000*(fd_dark_step - {$ref}.fd_dark_ref)
-let fd_shift_lit_mv   = 1000*(fd_lit_step - {$ref}.fd_lit_ref)
+let fd_shift_half_mv  = 1000*(fd_half_step - {$ref}.fd_half_ref)
+let fd_shift_full_mv  = 1000*(fd_full_step - {$ref}.fd_full_ref)
 let out_shift_dark_mv = 1000*(out_dark_step - {$ref}.out_dark_ref)
-let out_shift_lit_mv  = 1000*(out_lit_step - {$ref}.out_lit_ref)
+let out_shift_half_mv = 1000*(out_half_step - {$ref}.out_half_ref)
+let out_shift_full_mv = 1000*(out_full_step - {$ref}.out_full_ref)
 let scaled_dark_mv    = abs(out_shift_dark_mv*20/fd_shift_dark_mv)
-let scaled_lit_mv     = abs(out_shift_lit_mv*20/fd_shift_lit_mv)
-let shift_mv = 0.5*(scaled_dark_mv + scaled_lit_mv) + 0.5*abs(scaled_dark_mv - scaled_lit_mv)
-print fd_shift_dark_mv fd_shift_lit_mv out_shift_dark_mv out_shift_lit_mv
-print scaled_dark_mv scaled_lit_mv
+let scaled_half_mv    = abs(out_shift_half_mv*20/fd_shift_half_mv)
+let scaled_full_mv    = abs(out_shift_full_mv*20/fd_shift_full_mv)
+let worst_two         = 0.5*(scaled_dark_mv + scaled_half_mv) + 0.5*abs(scaled_dark_mv - scaled_half_mv)
+let shift_mv          = 0.5*(worst_two + scaled_full_mv) + 0.5*abs(worst_two - scaled_full_mv)
+let signal_half_mv    = 1000*({$ref}.out_dark_ref - {$ref}.out_half_ref)
+let signal_full_mv    = 1000*({$ref}.out_fdark_ref - {$ref}.out_full_ref)
+
+* shares of the full-scale residue: FD swing per unit charge, SF1's gain
+let fd_swing_ref_mv   = 1000*({$ref}.fd_full_ref - {$ref}.fds_full_ref)
+let fd_swing_step_mv  = 1000*(fd_full_step - fds_full_step)
+let x_swing_ref_mv    = 1000*({$ref}.xr_full_ref - {$ref}.xs_full_ref)
+let x_swing_step_mv   = 1000*(xr_full_step - xs_full_step)
+let fd_swing_change_pct = 100*(fd_swing_step_mv/fd_swing_ref_mv - 1)
+let sf1_gain_change_pct = 100*((x_swing_step_mv/fd_swing_step_mv)/(x_swing_ref_mv/fd_swing_ref_mv) - 1)
+print fd_shift_dark_mv fd_shift_half_mv fd_shift_full_mv
+print out_shift_dark_mv out_shift_half_mv out_shift_full_mv
+print signal_half_mv signal_full_mv
+print fd_swing_ref_mv fd_swing_change_pct sf1_gain_change_pct
+print scaled_dark_mv scaled_half_mv scaled_full_mv
 print shift_mv
 .endc
 .end

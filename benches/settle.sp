@@ -10,7 +10,8 @@ settle - column amplifier settling after a 0.8 V output step
 .param vsignal    = 0.20
 .param tedge      = 0.5u
 .param taz        = 2.0u
-.param tamp       = 2.02u
+.param tincol     = 2.02u
+.param tinref     = 2.04u
 .csparam vhalf    = {vdd/2}
 
 * ---------------------------------------------------------------- supplies
@@ -43,26 +44,29 @@ Ccol    col       0         1.5p
 * sequencer outputs into kit buffers on VDDA
 Vaz     az_src    0         PWL(0 {vdd} {taz} {vdd} {taz+1n} 0)
 Raz     az_src    az_in     1k
-Vamp    amp_src   0         PWL(0 0 {tamp} 0 {tamp+1n} {vdd})
-Ramp    amp_src   amp_in    1k
+Vincol  incol_src 0         PWL(0 {vdd} {tincol} {vdd} {tincol+1n} 0)
+Rincol  incol_src incol_in  1k
+Vinref  inref_src 0         PWL(0 0 {tinref} 0 {tinref+1n} {vdd})
+Rinref  inref_src inref_in  1k
 Xbaz    az_in  0 0 vdda_log vdda_log az  sky130_fd_sc_hd__buf_2
-Xbamp   amp_in 0 0 vdda_log vdda_log amp sky130_fd_sc_hd__buf_2
+Xbincol incol_in 0 0 vdda_log vdda_log incol sky130_fd_sc_hd__buf_2
+Xbinref inref_in 0 0 vdda_log vdda_log inref sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- amplifier and load
 * S/H held in track (SHT and SHB closed, SHH open), next stage on its output
-Xamp    col vref vcm az amp out ibias vdda_amp 0 column_amp
+Xamp    col vref vcm az incol inref out ibias vdda_amp 0 column_amp
 Xsh     out shout vcmsh vrh vdda_sh vdda_sh 0 vdda_sh 0 column_sh
 Cnext   shout     0         50f
 
 .control
 set num_threads=1
-save v(out) v(amp) vdda#branch
+save v(out) v(inref) vdda#branch
 tran 0.5n 4.02u 0 1n
 
-* AMP edge and the value held at the end of a 2 us AMP phase
-meas tran t_amp    when v(amp)=vhalf rise=1
+* INREF edge and the value held at the end of a 2 us INREF phase
+meas tran t_amp    when v(inref)=vhalf rise=1
 meas tran out_dark find v(out) at=1.99u
-meas tran out_held find v(out) at=2.018u
+meas tran out_held find v(out) at=2.038u
 meas tran out_end  find v(out) at=4.019u
 
 * last exit from the 0.8 mV band
@@ -83,6 +87,6 @@ echo "ota_ua = $&ota_ua"
 
 set wr_singlescale
 set wr_vecnames
-wrdata settle.data v(out) v(amp)
+wrdata settle.data v(out) v(inref)
 .endc
 .end

@@ -37,10 +37,10 @@ Rsel1   sel1_d  sel1   1k
 
 * ---------------------------------------------------------------- photodiodes
 .include $ROOT/benches/models/ppd.sp
-Xpd00 pd00 0 ppd q=0
-Xpd01 pd01 0 ppd q=0
-Xpd10 pd10 0 ppd q=0
-Xpd11 pd11 0 ppd q=0
+Xpd00 pd00 tx 0 ppd q=0
+Xpd01 pd01 tx 0 ppd q=0
+Xpd10 pd10 tx 0 ppd q=0
+Xpd11 pd11 tx 0 ppd q=0
 
 * ---------------------------------------------------------------- tile and columns
 Xtile pd00 pd01 pd10 pd11 rst tx drain sample calb vcl sel0 sel1 col0 col1 vpix 0 pixel_tile

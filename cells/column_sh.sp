@@ -40,16 +40,4 @@ Xhin    SHHB SHH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xhip    SHHB SHH  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26                                 $ balanced edges
 
-* ---------------------------------------------------------------- wire loads
-* The kit's MIM model has no bottom-plate parasitic, so Cwout stands for the
-* met3 plate to substrate and the output wire until the block is drawn.
-Cwin    IN   VSS  10f                                               $ estimated wire
-Cwtop   TOP  VSS  5f                                                $ estimated wire
-Cwout   OUT  VSS  15f                                               $ met3 plate and wire
-Cwsht   SHT  VSS  5f                                                $ estimated wire
-Cwshtb  SHTB VSS  2f                                                $ estimated wire
-Cwshb   SHB  VSS  5f                                                $ estimated wire
-Cwshh   SHH  VSS  5f                                                $ estimated wire
-Cwshhb  SHHB VSS  2f                                                $ estimated wire
-
 .ends column_sh

@@ -60,12 +60,4 @@ XMNCB     OUT   VCN   SINKB VSS  sky130_fd_pr__nfet_01v8     w=8 l=1       ad=2.
 XMNMA     SINKA MIRA  VSS   VSS  sky130_fd_pr__nfet_01v8     w=8 l=2       ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 0.2 V across it at 5.6 uA
 XMNMB     SINKB MIRA  VSS   VSS  sky130_fd_pr__nfet_01v8     w=8 l=2       ad=2.32  as=2.32  pd=16.58 ps=16.58 $ matched to XMNMA
 
-* ---------------------------------------------------------------- wire loads
-* estimated from the planned routing
-CWFA   FOLDA VSS 5f
-CWFB   FOLDB VSS 5f
-CWMA   MIRA  VSS 5f
-CWOUT  OUT   VSS 10f
-CWTAIL TAIL  VSS 3f
-
 .ends ota

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# column_sinks.tcl - column sinks and VREF replica layout
+# column_sinks.tcl - column sink, bias and VREF replica layout
 # ----------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- sizes, um
@@ -7,22 +7,28 @@ set unit_w       0.5     ;# every sink finger
 set cascode_l    1.0
 set mirror_l     4.0
 set follower_w   1.0     ;# replica SF2
-set follower_l   0.8
+set follower_l   0.6
 set select_w     2.0     ;# replica SEL
 set select_l     0.15
 set pitch        1.4     ;# unit to unit, set by poly spacing
 
-# Unit order along the row: D dummy, B bias, 0 and 1 columns, R replica
-# sink. Every group has its centroid on the middle unit.
-set order {D 0 1 R B 1 R 0 R 0 1 R 1 0 B 0 1 R D}
+# Unit order along the row: D dummy, B bias, S column sink, R replica
+# sink. Every group has its centroid on the middle unit, which is a dummy
+# because two groups of five cannot both be mirrored about one unit.
+set order {D S B R R S R D S R S S B R D}
 
 # drain track (outside the row) and middle-node track (over the mirror
 # gates) of each group, as offsets from the cascode gate
-set drain_track  {B -1.5 0 -2.3 1 -3.1 R -3.9}
-set node_track   {B 1.4 0 2.3 1 3.2 R 4.1}
+set drain_track  {B -1.5 S -2.3 R -3.1}
+set node_track   {B 1.4 S 2.3 R 3.2}
 set vss_x        {5.45 6.05}
-set ring         {-8.0 -1.3 5.75 26.5}
-set replica      {-6.6 -5.0 12.6}   ;# follower x, select x, both y
+set ring_bottom  -1.3
+set ring_right   5.75
+set select_x     -4.2    ;# replica SEL, next to the VREF track
+set replica_unit 7       ;# replica centred on this unit
+
+# COL and VREF leave on metal3 at these units for the top edge
+set riser_unit   {S 3 R 11}
 
 # ---------------------------------------------------------------- generator geometry
 # With only the top gate contact, the generator centres each cell on its
@@ -122,17 +128,23 @@ foreach group $order {
 }
 
 # ---------------------------------------------------------------- tracks
-set track_top [expr {[lindex $ring 3] + 0.8}]
+set ring_top  [expr {$top_y + 1.3}]
+set track_top [expr {$ring_top + 0.8}]
+set row_top   [expr {$top_y + $high}]
 foreach {group x} $drain_track {
-    rect metal2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $track_top
+    set end [expr {$group eq "B" ? $track_top : $row_top}]
+    rect metal2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $end
 }
 foreach {group x} $node_track {
-    rect metal2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] [expr {$top_y + $high}]
+    rect metal2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $row_top
 }
-rect metal1 {*}[lindex $vss_x 0] [expr {[lindex $ring 1] - 0.085}] [lindex $vss_x 1] $track_top
+rect metal1 {*}[lindex $vss_x 0] [expr {$ring_bottom - 0.085}] [lindex $vss_x 1] $track_top
 
 # ---------------------------------------------------------------- replica SF2 and SEL
-lassign $replica follower_x select_x replica_y
+# The follower is placed from SEL outwards, so a new follower length moves
+# only the follower and the ring edge behind it.
+set follower_x      [expr {$select_x - $select_l / 2 - 2 * $contact_x - 0.835 - $follower_l / 2}]
+set replica_y       [expr {$replica_unit * $pitch}]
 place $follower $follower_x $replica_y
 place $select $select_x $replica_y
 set follower_source [expr {$follower_x + $follower_l / 2 + $contact_x}]
@@ -140,6 +152,7 @@ set follower_drain  [expr {$follower_x - $follower_l / 2 - $contact_x}]
 set select_drain    [expr {$select_x - $select_l / 2 - $contact_x}]
 set select_source   [expr {$select_x + $select_l / 2 + $contact_x}]
 set replica_mid     [expr {$replica_y + $channel_y}]
+set ring_left       [expr {$follower_drain - 0.855}]
 
 # follower source to select drain, select source to VREF
 rect metal1 [expr {$follower_source - $metal_half}] [expr {$replica_mid - 0.25}] \
@@ -165,29 +178,43 @@ set follower_gate [expr {$replica_y + [lindex [gate_metal $follower_w] 0]}]
 rect metal1 [expr {$follower_x - 0.23}] $follower_gate [expr {$follower_x + 0.23}] [expr {$follower_gate + 1.0}]
 
 # ---------------------------------------------------------------- substrate ring on VSS
-box values [lindex $ring 0]um [lindex $ring 1]um [lindex $ring 2]um [lindex $ring 3]um
+box values ${ring_left}um ${ring_bottom}um ${ring_right}um ${ring_top}um
 sky130::subconn_guard_draw
-rect mcon [expr {[lindex $ring 2] - 0.085}] [expr {[lindex $ring 1] + 0.3}] [expr {[lindex $ring 2] + 0.085}] [expr {[lindex $ring 3] - 0.3}]
+rect mcon [expr {$ring_right - 0.085}] [expr {$ring_bottom + 0.3}] [expr {$ring_right + 0.085}] [expr {$ring_top - 0.3}]
+
+# ---------------------------------------------------------------- COL and VREF risers
+# metal3 from the drain tracks across the replica to the outer edge
+set edge_x [expr {$ring_left - 0.4}]
+foreach {group unit} $riser_unit {
+    set x [dict get $drain_track $group]
+    set y [expr {$unit * $pitch + $channel_y}]
+    box values [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
+    sky130::via2_draw
+    rect metal3 $edge_x [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
+    set riser_y($group) $y
+}
 
 # ---------------------------------------------------------------- ports
-set port_y [expr {$track_top - 0.5}]
 set port 1
-foreach net {COL0 COL1 VREF} group {0 1 R} {
-    set x [dict get $drain_track $group]
-    pin $net metal2 [expr {$x - 0.25}] $port_y [expr {$x + 0.25}] $track_top $port
+foreach net {COL VREF} group {S R} {
+    set y $riser_y($group)
+    pin $net metal3 $edge_x [expr {$y - 0.2}] [expr {$edge_x + 0.5}] [expr {$y + 0.2}] $port
     incr port
 }
-pin VCLAMP metal1 [expr {$follower_x - 0.23}] [expr {$follower_gate + 0.5}] [expr {$follower_x + 0.23}] [expr {$follower_gate + 1.0}] 4
-pin IBIAS metal2 [expr {$bias_x - 0.25}] $port_y [expr {$bias_x + 0.25}] $track_top 5
-pin VPIX metal2 [expr {$follower_drain - 0.2}] $vpix_y [expr {$follower_drain + 0.2}] [expr {$vpix_y + 0.4}] 6
-pin VSS metal1 {*}[lindex $vss_x 0] $port_y [lindex $vss_x 1] $track_top 7
+set port_y [expr {$track_top - 0.5}]
+pin VCLAMP metal1 [expr {$follower_x - 0.23}] [expr {$follower_gate + 0.5}] [expr {$follower_x + 0.23}] [expr {$follower_gate + 1.0}] 3
+pin IBIAS metal2 [expr {$bias_x - 0.25}] $port_y [expr {$bias_x + 0.25}] $track_top 4
+pin VPIX metal2 [expr {$follower_drain - 0.2}] $vpix_y [expr {$follower_drain + 0.2}] [expr {$vpix_y + 0.4}] 5
+pin VSS metal1 {*}[lindex $vss_x 0] $port_y [lindex $vss_x 1] $track_top 6
 
 # ---------------------------------------------------------------- row along x
-# The row is drawn upright and turned, so the four line tracks run along
-# the top edge where the column lines come down.
+# The row is drawn upright and turned, so the column line and VREF leave
+# at the top edge, where the line comes down and the amplifier sits.
 select top cell
 select area
 rotate 90
+box values {*}[select bbox]
+move to 0 0
 select clear
 
 gds write column_sinks

@@ -222,10 +222,6 @@ set fd_low  [expr {[gate_y sf1 1] - 0.085}]
 rect li [sd_x tx 1] [expr {$fd_y - 0.1}] [sd_x rst -1] [expr {$fd_y + 0.1}]
 rect li [expr {$at(sf1,x) - $dev_l(sf1) / 2}] $fd_low [expr {$at(sf1,x) + $dev_l(sf1) / 2}] [expr {$fd_y + 0.1}]
 
-# photodiode: the TX source contact, outside the window, carries the label
-mcon [sd_x tx -1] $fd_y
-rect m1 [expr {[sd_x tx -1] - 0.145}] [expr {$fd_y - 0.17}] [expr {[sd_x tx -1] + 0.145}] [expr {$fd_y + 0.17}]
-
 # S1: SF1 source to the sample switch
 rect li [expr {[sd_x sf1 1] - 0.085}] [expr {$at(sf1,y) - 0.1}] [expr {[sd_x sam -1] + 0.085}] [expr {$at(sf1,y) + 0.1}]
 
@@ -339,7 +335,7 @@ foreach line {0 1} {
     foreach column {0 1} {
         set x0 [expr {$column * $pitch}]
         set pixel X$line$column
-        label_at PD$line$column m1 [expr {$x0 + [sd_x tx -1]}] [expr {$y0 + $fd_y}]
+        label_at PD$line$column li [expr {$x0 + [sd_x tx -1]}] [expr {$y0 + $fd_y}]
         label_at ${pixel}_FD li [expr {$x0 + $at(sf1,x)}] [expr {$y0 + $fd_y}]
         label_at ${pixel}_X m3 [expr {$x0 + 3.0}] [expr {$y0 + $plate_bottom + 0.3}]
         label_at ${pixel}_Y m4 [expr {$x0 + 3.7}] [expr {$y0 + $cap_top - $cap_l / 2}]

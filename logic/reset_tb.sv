@@ -16,7 +16,7 @@ module reset_tb #(
     logic                start = 1'b0;
     logic [15:0]         integration = 16'd2;
     logic                rst, tx, drain_low, sample, calb, sel_en;
-    logic                az, amp, sht, shb, shh, done;
+    logic                az, incol, inref, sht, shb, shh, done;
     logic [ROW_BITS-1:0] row;
     logic [ROWS-1:0]     sel;
 
@@ -31,13 +31,13 @@ module reset_tb #(
 
     // Every output bit is looked at each nanosecond; each unknown bit found
     // counts once per look.
-    logic [ROWS+ROW_BITS+12-1:0] outputs;
+    logic [ROWS+ROW_BITS+13-1:0] outputs;
     int unknown_outputs = 0;
     int looks           = 0;
     int idle_errors     = 0;
 
     assign outputs = {rst, tx, drain_low, sample, calb, row, sel_en, sel,
-                      az, amp, sht, shb, shh, done};
+                      az, incol, inref, sht, shb, shh, done};
 
     always #1 begin
         looks++;
@@ -53,7 +53,7 @@ module reset_tb #(
     task automatic check_idle(input string when);
         if (rst !== 1'b0 || tx !== 1'b0 || drain_low !== 1'b0 || sample !== 1'b0 ||
             calb !== 1'b1 || sel !== '0 || sel_en !== 1'b0 || az !== 1'b0 ||
-            amp !== 1'b0 || sht !== 1'b0 || shb !== 1'b0 || shh !== 1'b1 || done !== 1'b0) begin
+            incol !== 1'b0 || inref !== 1'b0 || sht !== 1'b0 || shb !== 1'b0 || shh !== 1'b1 || done !== 1'b0) begin
             idle_errors++;
             $display("lines not idle %s at %0.3f us", when, $realtime / 1000.0);
         end

@@ -33,7 +33,8 @@ module row_sequencer #(
     output logic [ROW_BITS-1:0] row,
     output logic                sel_en,
     output logic                az,
-    output logic                amp,
+    output logic                incol,
+    output logic                inref,
     output logic                sht,
     output logic                shb,
     output logic                shh,
@@ -56,16 +57,20 @@ module row_sequencer #(
     localparam int GLOBAL_TICKS  = SAMPLE_OFF + T_ROW_GAP;
 
     // row slot, ticks from the slot start
+    // The Cf reset switch opens one tick before the COL switch, so the COL
+    // switch's charge lands on a driven summing node, and INREF closes a tick
+    // after INCOL opens.
     localparam int SEL_ON        = T_ROW_GAP;
     localparam int AZ_ON         = SEL_ON + 1;
     localparam int AZ_OFF        = AZ_ON + T_AUTOZERO;
-    localparam int AMP_ON        = AZ_OFF + 1;
-    localparam int SHH_OFF       = AMP_ON + 1;
+    localparam int INCOL_OFF     = AZ_OFF + 1;
+    localparam int INREF_ON      = INCOL_OFF + 1;
+    localparam int SHH_OFF       = INREF_ON + 1;
     localparam int SHT_ON        = SHH_OFF + 1;
     localparam int SHB_ON        = SHT_ON;
     localparam int SEL_OFF       = T_ROW - T_ROW_GAP;
-    localparam int AMP_OFF       = SEL_OFF - 1;
-    localparam int SHH_ON        = AMP_OFF - 1;
+    localparam int INREF_OFF     = SEL_OFF - 1;
+    localparam int SHH_ON        = INREF_OFF - 1;
     localparam int SHT_OFF       = SHH_ON - 1;
     localparam int SHB_OFF       = SHT_OFF - 1;
 
@@ -260,7 +265,8 @@ module row_sequencer #(
             row       <= '0;
             sel_en    <= 1'b0;
             az        <= 1'b0;
-            amp       <= 1'b0;
+            incol     <= 1'b0;
+            inref     <= 1'b0;
             sht       <= 1'b0;
             shb       <= 1'b0;
             shh       <= 1'b1;
@@ -277,7 +283,8 @@ module row_sequencer #(
             row       <= row_next;
             sel_en    <= read_next && in_window(at, SEL_ON, SEL_OFF);
             az        <= read_next && in_window(at, AZ_ON, AZ_OFF);
-            amp       <= read_next && in_window(at, AMP_ON, AMP_OFF);
+            incol     <= read_next && in_window(at, AZ_ON, INCOL_OFF);
+            inref     <= read_next && in_window(at, INREF_ON, INREF_OFF);
             sht       <= read_next && in_window(at, SHT_ON, SHT_OFF);
             shb       <= read_next && in_window(at, SHB_ON, SHB_OFF);
             shh       <= !(read_next && in_window(at, SHH_OFF, SHH_ON));

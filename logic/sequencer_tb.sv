@@ -42,7 +42,7 @@ module sequencer_tb #(
     logic                start = 1'b0;
     logic [15:0]         integration = '0;
     logic                rst, tx, drain_low, sample, calb, sel_en;
-    logic                az, amp, sht, shb, shh, done;
+    logic                az, incol, inref, sht, shb, shh, done;
     logic [ROW_BITS-1:0] row;
     logic [ROWS-1:0]     sel;
     real                 light [ROWS];
@@ -53,7 +53,7 @@ module sequencer_tb #(
 
     readout_column #(.ROWS(ROWS)) column (
         .rst(rst), .tx(tx), .drain_low(drain_low), .sample(sample), .calb(calb),
-        .sel(sel), .az(az), .amp(amp), .sht(sht), .shb(shb), .shh(shh),
+        .sel(sel), .az(az), .incol(incol), .inref(inref), .sht(sht), .shb(shb), .shh(shh),
         .light(light), .col(col), .aout(aout), .shout(shout)
     );
 
@@ -99,11 +99,11 @@ module sequencer_tb #(
     // Every output is sampled mid-tick, so edges from one clock edge are seen
     // together and compared as whole ticks.
     int          now = 0;
-    logic [11:0] bus, last_bus;
+    logic [12:0] bus, last_bus;
     logic [ROWS-1:0] last_sel;
 
     localparam int RST = 0, TX = 1, DRAIN = 2, SAMPLE = 3, CALB = 4, AZ = 5,
-                   AMP = 6, SHT = 7, SHB = 8, SHH = 9, SEL = 10, DONE = 11;
+                   INCOL = 6, INREF = 7, SHT = 8, SHB = 9, SHH = 10, SEL = 11, DONE = 12;
 
     function automatic logic rose(input int bit_index);
         return !last_bus[bit_index] && bus[bit_index];
@@ -127,7 +127,7 @@ module sequencer_tb #(
     int exposure_start = -1;
 
     // row read, ticks of the first edge of each kind in the slot
-    int sel_on = -1, az_on = -1, az_off = -1, amp_on = -1, amp_off = -1;
+    int sel_on = -1, az_on = -1, az_off = -1, incol_on = -1, incol_off = -1, inref_on = -1, inref_off = -1;
     int shh_off = -1, sht_on = -1, shb_on = -1, shb_off = -1, sht_off = -1, shh_on = -1;
     int selected = -1, next_row = 0, rows_read = 0;
 
@@ -145,7 +145,7 @@ module sequencer_tb #(
     // ------------------------------------------------------------------------
 
     always @(negedge clk) if (rst_n) begin
-        bus = {done, |sel, shh, shb, sht, amp, az, calb, sample, drain_low, tx, rst};
+        bus = {done, |sel, shh, shb, sht, inref, incol, az, calb, sample, drain_low, tx, rst};
         if (now == 0) begin
             last_bus = bus;
             last_sel = sel;
@@ -156,7 +156,8 @@ module sequencer_tb #(
 
         // switches that must never be on together
         overlap_checks++;
-        if (az && amp)                        fail("AZ and AMP both closed");
+        if (az && inref)                      fail("AZ and INREF both closed");
+        if (incol && inref)                   fail("INCOL and INREF both closed");
         if ((sht || shb) && shh)              fail("S/H track switch closed during hold");
         if ($countones(sel) > 1)              fail("two rows selected");
         if (sample && sel != '0)              fail("pixel sampling during a row read");
@@ -164,7 +165,7 @@ module sequencer_tb #(
         if (rst && sample)                    fail("RST high while SF1 samples");
         if (tx && sample && !drain_low)       fail("transfer without precharge");
         if (!calb && !sample)                 fail("clamp closed outside the reset sample");
-        if ((az || amp || sht || shb) && sel == '0)
+        if ((az || incol || inref || sht || shb) && sel == '0)
                                               fail("column switch active with no row selected");
 
         // global edges only in row gaps, never with a column edge
@@ -261,7 +262,7 @@ module sequencer_tb #(
             sel_on = now;
             if (rows_read == 0)
                 read_start = now;
-            az_on = -1; az_off = -1; amp_on = -1; amp_off = -1;
+            az_on = -1; az_off = -1; incol_on = -1; incol_off = -1; inref_on = -1; inref_off = -1;
             shh_off = -1; sht_on = -1; shb_on = -1; shb_off = -1; sht_off = -1; shh_on = -1;
             selected = -1;
             for (int r = 0; r < ROWS; r++)
@@ -275,8 +276,10 @@ module sequencer_tb #(
         if (|sel) begin
             if (rose(AZ)  && az_on   < 0) az_on   = now;
             if (fell(AZ)  && az_off  < 0) az_off  = now;
-            if (rose(AMP) && amp_on  < 0) amp_on  = now;
-            if (fell(AMP) && amp_off < 0) amp_off = now;
+            if (rose(INCOL) && incol_on  < 0) incol_on  = now;
+            if (fell(INCOL) && incol_off < 0) incol_off = now;
+            if (rose(INREF) && inref_on  < 0) inref_on  = now;
+            if (fell(INREF) && inref_off < 0) inref_off = now;
             if (fell(SHH) && shh_off < 0) shh_off = now;
             if (rose(SHT) && sht_on  < 0) sht_on  = now;
             if (rose(SHB) && shb_on  < 0) shb_on  = now;
@@ -287,15 +290,17 @@ module sequencer_tb #(
         if (fell(SEL)) begin
             expect_order("SEL rises before AZ", sel_on, az_on);
             expect_ticks("AZ phase", az_on, az_off, AUTOZERO);
-            expect_order("AZ opens before AMP closes", az_off, amp_on);
-            expect_order("AMP closes before SHH opens", amp_on, shh_off);
+            expect_ticks("INCOL closing after AZ", az_on, incol_on, 0);
+            expect_ticks("AZ opens one tick before INCOL", az_off, incol_off, 1);
+            expect_order("INCOL opens before INREF closes", incol_off, inref_on);
+            expect_order("INREF closes before SHH opens", inref_on, shh_off);
             expect_order("SHH opens before SHT closes", shh_off, sht_on);
             expect_order("SHH opens before SHB closes", shh_off, shb_on);
             expect_order("SHB opens before SHT opens", shb_off, sht_off);
             expect_order("SHB closes before it opens", shb_on, shb_off);
             expect_order("SHT opens before SHH closes", sht_off, shh_on);
-            expect_order("SHH closes before AMP opens", shh_on, amp_off);
-            expect_order("AMP opens before SEL falls", amp_off, now);
+            expect_order("SHH closes before INREF opens", shh_on, inref_off);
+            expect_order("INREF opens before SEL falls", inref_off, now);
             if (selected >= 0)
                 check_level(selected);
         end

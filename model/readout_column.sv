@@ -41,7 +41,7 @@ module readout_column #(
 ) (
     input  logic            rst, tx, drain_low, sample, calb,
     input  logic [ROWS-1:0] sel,
-    input  logic            az, amp, sht, shb, shh,
+    input  logic            az, incol, inref, sht, shb, shh,
     input  real             light [ROWS],
     output real             col, aout, shout,
     output real             fd [ROWS],
@@ -77,7 +77,7 @@ module readout_column #(
         .VCM(VCM), .AMP_GAIN(AMP_GAIN), .AMP_OFFSET(AMP_OFFSET),
         .AOUT_MIN(AOUT_MIN), .AOUT_MAX(AOUT_MAX)
     ) amplifier (
-        .az(az), .amp(amp), .col(col), .vref(vref), .aout(aout)
+        .az(az), .incol(incol), .inref(inref), .col(col), .vref(vref), .aout(aout)
     );
 
     // ---------------------------------------------------------------- S/H

@@ -11,13 +11,13 @@ module readout_column_amp #(
     parameter real AOUT_MIN   = 0.25,
     parameter real AOUT_MAX   = 1.41
 ) (
-    input  logic az, amp,
+    input  logic az, incol, inref,
     input  real  col, vref,
     output real  aout
 );
 
     real vcm, amp_gain, amp_offset, aout_min, aout_max;
-    real sampled, level;
+    real sampled;
 
     initial begin
         vcm        = VCM;
@@ -34,18 +34,26 @@ module readout_column_amp #(
         aout    = vcm;
     end
 
-    // AZ samples COL on Cs in unity feedback, AMP moves Cs to VREF
-    always @(az, amp, col, vref) begin
+    function automatic real amplified(input real input_level);
+        real out_level;
+        out_level = vcm + amp_gain * (sampled - input_level) + amp_offset;
+        if (out_level > aout_max)
+            out_level = aout_max;
+        if (out_level < aout_min)
+            out_level = aout_min;
+        return out_level;
+    endfunction
+
+    // AZ samples COL on Cs in unity feedback; once AZ opens, Cs is driven by
+    // COL while INCOL stays closed and by VREF through INREF
+    always @(az, incol, inref, col, vref) begin
         if (az) begin
             sampled = col;
             aout    = vcm;
-        end else if (amp) begin
-            level = vcm + amp_gain * (sampled - vref) + amp_offset;
-            if (level > aout_max)
-                level = aout_max;
-            if (level < aout_min)
-                level = aout_min;
-            aout = level;
+        end else if (incol) begin
+            aout = amplified(col);
+        end else if (inref) begin
+            aout = amplified(vref);
         end
     end
 

@@ -37,13 +37,13 @@ def synthetic_frame(pixels):
     """Start-up, dark and lit frames; pixels maps (row, column) to a dict of
     gain (S/H volts per FD volt, inverting), pedestal (V at Y), follower
     (A2) and amplifier (volts per column volt)."""
-    data = {"time": TIME, "v(vref)": np.full_like(TIME, VREF)}
+    data = {"time": TIME, "v(vref0)": np.full_like(TIME, VREF), "v(vref1)": np.full_like(TIME, VREF)}
     data["v(calb)"] = 1.8 - frames(0.5e-6, 1.0e-6)
     data["v(sample)"] = frames(0.5e-6, 1.5e-6)
     data["v(sel0)"] = frames(2.0e-6, 5.0e-6)
     data["v(sel1)"] = frames(5.5e-6, 8.5e-6)
     data["v(az)"] = frames(2.1e-6, 3.0e-6) + frames(5.6e-6, 6.5e-6)
-    data["v(amp)"] = frames(3.1e-6, 4.9e-6) + frames(6.6e-6, 8.4e-6)
+    data["v(inref)"] = frames(3.1e-6, 4.9e-6) + frames(6.6e-6, 8.4e-6)
     for column in range(2):
         for name, level in [("col", 0.0), ("aout", 1.2), ("shout", 0.5)]:
             data[f"v({name}{column})"] = np.full_like(TIME, level)

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from tools.linearity import fit_line, is_monotonic, linear_swing
+from tools.linearity import fit_line, is_monotonic, linear_swing, max_deviation
 
 
 def test_fit_line_known():
@@ -82,3 +82,35 @@ def test_monotonic_flat_step():
 def test_monotonic_bad_input(y):
     with pytest.raises(ValueError):
         is_monotonic(y)
+
+
+# ---------------------------------------------------------------- largest deviation
+
+def test_deviation_known():
+    # residuals -e/3, 2e/3, -e/3 with e = 0.3 around the least-squares line
+    assert max_deviation([0, 1, 2], [0, 1.3, 2]) == pytest.approx(0.2)
+
+
+def test_deviation_sign_follows_the_point():
+    assert max_deviation([0, 1, 2], [0, 0.7, 2]) == pytest.approx(-0.2)
+
+
+def test_deviation_of_a_line_is_zero():
+    assert max_deviation([0.63, 0.53, 0.43], [1.2, 0.8, 0.4]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_deviation_picks_the_largest_in_either_order():
+    x = [0, 1, 2, 3, 4]
+    bent = [0, 1.1, 2, 3, 4]
+    later = [0, 1, 2, 3.3, 4]
+    assert abs(max_deviation(x, bent)) < abs(max_deviation(x, later))
+    assert abs(max_deviation(x[::-1], later[::-1])) > abs(max_deviation(x[::-1], bent[::-1]))
+
+
+def test_deviation_rejects_bad_input():
+    with pytest.raises(ValueError):
+        max_deviation([0, 1], [0, 1])
+    with pytest.raises(ValueError):
+        max_deviation([0, 1, 2], [0, math.nan, 2])
+    with pytest.raises(ValueError):
+        max_deviation([1, 1, 1], [0, 1, 2])

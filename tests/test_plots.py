@@ -43,11 +43,11 @@ EDGE  = 2.0e-6
 TAU   = 50e-9
 
 
-def write_step(folder, names=("v(out)", "v(amp)")):
+def write_step(folder, names=("v(out)", "v(inref)")):
     time = np.arange(0, 4.0e-6 + 0.25e-9, 0.5e-9)
-    amp = np.clip((time - EDGE) / 1e-9, 0, 1) * 1.8
+    inref = np.clip((time - EDGE) / 1e-9, 0, 1) * 1.8
     out = np.where(time < EDGE, 1.2, 0.4 + 0.8 * np.exp(-(time - EDGE) / TAU))
-    columns = {"v(out)": out, "v(amp)": amp}
+    columns = {"v(out)": out, "v(inref)": inref}
     write_table(folder / "settle.data", ["time", *names], [time, *(columns[n] for n in names)])
 
 
@@ -67,16 +67,16 @@ def test_step_missing_file(tmp_path):
 
 def test_step_missing_vector(tmp_path):
     write_step(tmp_path, names=("v(out)",))
-    with pytest.raises(ValueError, match="v\\(amp\\)"):
+    with pytest.raises(ValueError, match="v\\(inref\\)"):
         plot_step.main(tmp_path, tmp_path / "step.png")
     assert not (tmp_path / "step.png").exists()
 
 
-def test_step_without_amp_edge(tmp_path):
+def test_step_without_inref_edge(tmp_path):
     time = np.linspace(0, 4e-6, 101)
-    write_table(tmp_path / "settle.data", ["time", "v(out)", "v(amp)"],
+    write_table(tmp_path / "settle.data", ["time", "v(out)", "v(inref)"],
                 [time, np.full_like(time, 0.4), np.zeros_like(time)])
-    with pytest.raises(ValueError, match="AMP"):
+    with pytest.raises(ValueError, match="INREF"):
         plot_step.main(tmp_path, tmp_path / "step.png")
 
 

@@ -21,21 +21,25 @@ WHERE = re.compile(r"^(?P<corner>[a-z_]+)(?: temp=(?P<temp>-?\d+))?(?: sample (?
 
 # what each bench simulates in the readout configuration
 NETLISTS = {
-    "gain":         "extracted tile and sinks",
-    "reset_step":   "extracted tile and sinks",
-    "ripple":       "extracted tile and sinks",
-    "swing":        "extracted tile and sinks",
-    "noise":        "extracted tile and sinks",
-    "droop":        "extracted tile and sinks",
-    "frame":        "extracted tile and sinks, schematic amplifier and S/H",
-    "settle":       "schematic",
-    "amp_loop":     "schematic",
-    "sh_linearity": "schematic",
-    "model":        "model, against the extracted tile and sinks",
-    "sequencer":    "RTL with the model",
+    "gain":          "extracted tile and column slice",
+    "reset_step":    "extracted tile and column slice",
+    "ripple":        "extracted tile and column slice",
+    "swing":         "extracted tile and column slice",
+    "noise":         "extracted tile and sinks",
+    "droop":         "extracted tile and column slice",
+    "pedestal":      "extracted tile and column slice",
+    "frame":         "extracted tile and column slices",
+    "settle":        "extracted amplifier and S/H",
+    "amp_loop":      "extracted amplifier and S/H",
+    "amp_linearity": "extracted amplifier and S/H",
+    "sh_linearity":  "extracted S/H",
+    "model":         "model, against the extracted tile and column slice",
+    "sequencer":     "RTL with the model",
     "sequencer_flow": "routed sequencer",
-    "tile_column":  "extracted",
+    "tile_column":   "extracted",
     "sinks_current": "extracted",
+    "ota_open_loop": "extracted",
+    "network_ratio": "extracted",
 }
 
 HEADER = """.. --------------------------------------------------------------------------

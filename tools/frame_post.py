@@ -35,10 +35,10 @@ PIXELS = [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
 
 
 def vector_names():
-    names = ["v(calb)", "v(sample)", "v(az)", "v(amp)", "v(vref)"]
+    names = ["v(calb)", "v(sample)", "v(az)", "v(inref)"]
     names += [f"v(sel{row})" for row in range(ROWS)]
     for column in range(COLUMNS):
-        names += [f"v(col{column})", f"v(aout{column})", f"v(shout{column})"]
+        names += [f"v(col{column})", f"v(vref{column})", f"v(aout{column})", f"v(shout{column})"]
     for row, column in PIXELS:
         names += [f"v(xtile.x{row}{column}.fd)", f"v(xtile.x{row}{column}.y)"]
     return names
@@ -84,7 +84,7 @@ def frame_figures(data):
     select_ends = [checked_edges(time, data, f"v(sel{row})", False, FRAMES)
                    for row in range(ROWS)]
     az_ends = checked_edges(time, data, "v(az)", False, FRAMES * ROWS)
-    amp_ends = checked_edges(time, data, "v(amp)", False, FRAMES * ROWS)
+    amp_ends = checked_edges(time, data, "v(inref)", False, FRAMES * ROWS)
 
     def at(signal, instant):
         return value_at(time, signal, instant)
@@ -108,7 +108,7 @@ def frame_figures(data):
             amp_col[frame] = at(col, amp_ends[read] - BEFORE_EDGE)
             az_col[frame] = at(col, az_ends[read] - BEFORE_EDGE)
             az_y[frame] = at(y, az_ends[read] - BEFORE_EDGE)
-            az_ref[frame] = at(data["v(vref)"], az_ends[read] - BEFORE_EDGE)
+            az_ref[frame] = at(data[f"v(vref{column})"], az_ends[read] - BEFORE_EDGE)
 
         column_step = amp_col[DARK] - amp_col[LIT]
         y_step = az_y[DARK] - az_y[LIT]

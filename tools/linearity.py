@@ -34,6 +34,14 @@ def fit_line(x, y):
     return float(slope), float(intercept)
 
 
+def max_deviation(x, y):
+    """Largest distance of a point from the least-squares line, signed as y less the line."""
+    x, y = _check_pair(x, y)
+    slope, intercept = fit_line(x, y)
+    residual = y - (slope * x + intercept)
+    return float(residual[np.argmax(np.abs(residual))])
+
+
 def linear_swing(x, y, tolerance=0.01):
     """Widest output range from dark (point 0) within tolerance of a line fit.
 

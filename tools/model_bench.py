@@ -38,8 +38,8 @@ AMP_LOW      = -0.35
 
 # row slot from the sequencer, 20 ns ticks
 TICK = 20e-9
-SLOT = {"az_on": 4, "az_off": 104, "amp_on": 105, "shh_off": 106, "track_on": 107,
-        "shb_off": 193, "sht_off": 194, "shh_on": 195, "amp_off": 196}
+SLOT = {"az_on": 4, "az_off": 104, "incol_off": 105, "inref_on": 106, "shh_off": 107,
+        "track_on": 108, "shb_off": 193, "sht_off": 194, "shh_on": 195, "inref_off": 196}
 
 
 def header_lines(header, netlist):
@@ -64,13 +64,14 @@ def supplies():
     return (
         "Vpix   vpix_s 0 {vpix}\nRpix   vpix_s vpix 0.5\n"
         f"Vclamp vcl_s 0 {VCLAMP}\nRclamp vcl_s vcl 10\n"
-        f"Iibias vpix ibias {SINK_BIAS}\n"
+        f"Iibias0 vpix ibias0 {SINK_BIAS}\nIibias1 vpix ibias1 {SINK_BIAS}\n"
     )
 
 
 TILE = ("Xtile pd00 pd01 pd10 pd11 rst tx drain sample calb vcl sel0 sel1 "
         "col0 col1 vpix 0 pixel_tile\n"
-        "Xsink col0 col1 vref vcl ibias vpix 0 column_sinks\n"
+        "Xsink0 col0 vref vcl ibias0 vpix 0 column_sinks\n"
+        "Xsink1 col1 vref1 vcl ibias1 vpix 0 column_sinks\n"
         f"Ccol0 col0 0 {COLUMN_LOAD}\nCcol1 col1 0 {COLUMN_LOAD}\n")
 
 
@@ -102,10 +103,10 @@ def pixel_deck(header, netlist, nodes):
         + "\n* photodiodes, with the tolerances of the pixel phase\n"
         + ".include $ROOT/benches/models/ppd.sp\n"
         + ".options abstol=1e-15 chgtol=1e-17\n"
-        + "Xpd00 pd00 0 ppd q=0 ton=1.2u toff=2.9u\n"
-        + "Xpd01 pd01 0 ppd q=0 ton=1.2u toff=2.9u\n"
-        + f"Xpd10 pd10 0 ppd q={CHARGE:.4e} ton=1.2u toff=2.9u\n"
-        + "Xpd11 pd11 0 ppd q=0 ton=1.2u toff=2.9u\n"
+        + "Xpd00 pd00 tx 0 ppd q=0 ton=1.2u toff=2.9u\n"
+        + "Xpd01 pd01 tx 0 ppd q=0 ton=1.2u toff=2.9u\n"
+        + f"Xpd10 pd10 tx 0 ppd q={CHARGE:.4e} ton=1.2u toff=2.9u\n"
+        + "Xpd11 pd11 tx 0 ppd q=0 ton=1.2u toff=2.9u\n"
         + TILE
         + ".control\nset num_threads=1\n"
         + "tran 5n 9.45u\n"
@@ -171,14 +172,14 @@ def amplifier_deck(header, netlist, vref):
         "* column amplifier and S/H over one row slot\n"
         + header_lines(header, netlist)
         + ".include $ROOT/cells/column_amp.sp\n"
-        + ".include $ROOT/cells/column_sh.sp\n"
         + "Vdda   vdda_s 0 {vdd}\nRdda   vdda_s vdda 0.5\n"
         + f"Vcm    vcm_s 0 {VCM}\nRcm    vcm_s vcm 100\n"
         + f"Vcmsh  vcmsh_s 0 {VCMSH}\nRcmsh  vcmsh_s vcmsh 100\n"
         + f"Vrh    vrh_s 0 {VRH}\nRrh    vrh_s vrh 100\n"
         + f"Vref   vref_s 0 {vref:.6f}\nRref   vref_s vref 100\n"
         + pwl("az", "az", pulse(at["az_on"], at["az_off"], "{vdd}", edge))
-        + pwl("amp", "amp", pulse(at["amp_on"], at["amp_off"], "{vdd}", edge))
+        + pwl("incol", "incol", pulse(at["az_on"], at["incol_off"], "{vdd}", edge))
+        + pwl("inref", "inref", pulse(at["inref_on"], at["inref_off"], "{vdd}", edge))
         + pwl("sht", "sht", pulse(at["track_on"], at["sht_off"], "{vdd}", edge))
         + pwl("shb", "shb", pulse(at["track_on"], at["shb_off"], "{vdd}", edge))
         + pwl("shh", "shh", [(0, "{vdd}"), (at["shh_off"], "{vdd}"), (at["shh_off"] + edge, 0),
@@ -191,12 +192,12 @@ def amplifier_deck(header, netlist, vref):
             f"Rcol{index} cols{index} col{index} 10k\n"
             f"Ccol{index} col{index} 0 {COLUMN_LOAD}\n"
             f"Ibias{index} vdda ib{index} {OTA_BIAS}\n"
-            f"Xamp{index} col{index} vref vcm az amp aout{index} ib{index} vdda 0 column_amp\n"
+            f"Xamp{index} col{index} vref vcm az incol inref aout{index} ib{index} vdda 0 column_amp\n"
             f"Xsh{index} aout{index} shout{index} vcmsh vrh sht shb shh vdda 0 column_sh\n"
             f"Cnext{index} shout{index} 0 {SH_LOAD}\n"
         )
     sample = at["shb_off"] - 1e-9
-    hold = at["amp_off"] + 2 * TICK
+    hold = at["inref_off"] + 2 * TICK
     text += ".control\nset num_threads=1\n"
     text += f"tran 2n {hold + 10e-9:.4g}\n"
     for index in range(len(levels)):
@@ -229,9 +230,9 @@ def chain_deck(header, netlist, nodes):
 # ---------------------------------------------------------------- main
 
 def check_netlist(netlist):
-    """The decks take every cell but the column amplifier's network and the S/H from the netlist."""
+    """The decks take every leaf cell from the netlist."""
     text = netlist.read_text().lower()
-    for cell in ("pixel_tile", "column_sinks", "ota"):
+    for cell in ("pixel_tile", "column_sinks", "ota", "column_amp_network", "column_sh"):
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE):
             raise RuntimeError(f"{netlist}: no subcircuit {cell}; the bench's cell list must hold it")
 

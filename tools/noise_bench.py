@@ -111,11 +111,12 @@ def read_deck(header, netlist, nodes):
         + header_lines(header, netlist)
         + tile_supplies()
         + f"Vcs    vcs  0 {VCS}\n"
-        + f"Iib    vpix ibias {SINK_BIAS}\n"
+        + f"Iib0   vpix ibias0 {SINK_BIAS}\nIib1   vpix ibias1 {SINK_BIAS}\n"
         + line_drivers({"rst": 0, "tx": 0, "drain": "{vpix}", "sample": 0,
                         "calb": "{vpix}", "sel0": "{vpix}", "sel1": 0})
         + TILE
-        + "Xsink col0 col1 vref vcl ibias vpix 0 column_sinks\n"
+        + "Xsink0 col0 vref0 vcl ibias0 vpix 0 column_sinks\n"
+        + "Xsink1 col1 vref1 vcl ibias1 vpix 0 column_sinks\n"
         + f"Ccol0 col0 0 {COLUMN_LOAD}\nCcol1 col1 0 {COLUMN_LOAD}\n"
         + f"Xcs0  vcs col0 sky130_fd_pr__cap_mim_m3_1 w={CS_SIDE} l={CS_SIDE}\n"
         + f"Xcs1  vcs col1 sky130_fd_pr__cap_mim_m3_1 w={CS_SIDE} l={CS_SIDE}\n"

@@ -17,11 +17,11 @@ from tools.wrdata import read_wrdata
 
 # control lines, top to bottom, drawn as logic levels
 CONTROLS = ["rst", "tx", "drain", "sample", "calb", "sel0", "sel1",
-            "az", "amp", "sht", "shb", "shh"]
+            "az", "incol", "inref", "sht", "shb", "shh"]
 
 TRACES = [
     ("FD", ["v(xtile.x00.fd)", "v(xtile.x01.fd)", "v(xtile.x10.fd)", "v(xtile.x11.fd)"]),
-    ("column line", ["v(col0)", "v(col1)", "v(vref)"]),
+    ("column line", ["v(col0)", "v(col1)", "v(vref0)", "v(vref1)"]),
     ("amplifier out", ["v(aout0)", "v(aout1)"]),
     ("S/H out", ["v(shout0)", "v(shout1)"]),
 ]

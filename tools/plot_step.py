@@ -30,7 +30,7 @@ def rising_edge(time, level, threshold):
     above = level >= threshold
     starts = np.flatnonzero(~above[:-1] & above[1:])
     if len(starts) == 0:
-        raise ValueError("AMP never rises through its midpoint")
+        raise ValueError("INREF never rises through its midpoint")
     k = starts[0]
     return float(np.interp(threshold, level[k:k + 2], time[k:k + 2]))
 
@@ -55,19 +55,19 @@ def settling(time, out, edge, band=BAND):
 
 
 def main(folder, target):
-    data = read_wrdata(os.path.join(folder, "settle.data"), ["v(out)", "v(amp)"])
+    data = read_wrdata(os.path.join(folder, "settle.data"), ["v(out)", "v(inref)"])
     time = data["time"]
     out = data["v(out)"]
-    amp = data["v(amp)"]
+    inref = data["v(inref)"]
 
-    midpoint = (amp.min() + amp.max()) / 2
-    edge = rising_edge(time, amp, midpoint)
+    midpoint = (inref.min() + inref.max()) / 2
+    edge = rising_edge(time, inref, midpoint)
     final, settle = settling(time, out, edge)
 
-    # window around the AMP edge, in ns from the edge
+    # window around the INREF edge, in ns from the edge
     shown = (time >= edge - BEFORE) & (time <= edge + AFTER)
     if np.count_nonzero(shown) < 2:
-        raise ValueError("no samples around the AMP edge")
+        raise ValueError("no samples around the INREF edge")
     delay = (time[shown] - edge) * 1e9
     settle_ns = settle * 1e9
 
@@ -76,7 +76,7 @@ def main(folder, target):
 
     # output and AMP
     upper.plot(delay, out[shown], linewidth=1.0, label="OUT")
-    upper.plot(delay, amp[shown], linewidth=0.8, linestyle="--", label="AMP")
+    upper.plot(delay, inref[shown], linewidth=0.8, linestyle="--", label="INREF")
     upper.axvline(settle_ns, color="tab:red", linewidth=0.8)
     upper.set_ylabel("voltage (V)", fontsize=8)
     upper.legend(fontsize=7, loc="center right")

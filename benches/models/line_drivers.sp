@@ -15,16 +15,23 @@
 +                                t_rise=1n t_fall=1n)
 
 * ---------------------------------------------------------------- pixel lines
+* Each pixel line crosses an array row or the whole array, so the tile sees
+* it through 1 kohm and 2 pF of line, a 2 ns edge. A bare cell output would
+* switch TX in a tenth of that, faster than any array's line.
 
 .subckt pixel_driver D LINE VDRVP VSS
 abridge [D] [in] pixel_bridge
-xcell in VSS VSS VDRVP VDRVP LINE sky130_fd_sc_hd__buf_4
+xcell in VSS VSS VDRVP VDRVP out sky130_fd_sc_hd__buf_4
+Rline out LINE 1k
+Cline LINE VSS 2p
 .ends pixel_driver
 
 * DRAIN idles high, so its line is driven from drain_low through an inverter.
 .subckt pixel_driver_inverting D LINE VDRVP VSS
 abridge [D] [in] pixel_bridge
-xcell in VSS VSS VDRVP VDRVP LINE sky130_fd_sc_hd__inv_4
+xcell in VSS VSS VDRVP VDRVP out sky130_fd_sc_hd__inv_4
+Rline out LINE 1k
+Cline LINE VSS 2p
 .ends pixel_driver_inverting
 
 * ---------------------------------------------------------------- column lines

@@ -28,7 +28,8 @@ Rcm     vcm_s   vcm 100
 Iota0   vdda    ibota0 5u
 Iota1   vdda    ibota1 5u
 Vrstr   rstrail 0 {vpix+drst}
-Iibias  vpix    ibias 2u
+Iibias0 vpix    ibias0 2u
+Iibias1 vpix    ibias1 2u
 
 * ---------------------------------------------------------------- line shapes
 * The photodiode reset ends as the transfer does (RST low, DRAIN low, then TX
@@ -68,18 +69,19 @@ Rsel1   sel1_d sel1   1k
 * default abstol, so the tolerances are tightened for FD's charge.
 .include $ROOT/benches/models/ppd.sp
 .options abstol=1e-15 chgtol=1e-17
-Xpd00 pd00 0 ppd q={q00} ton=1.2u toff=2.9u
-Xpd01 pd01 0 ppd q={q01} ton=1.2u toff=2.9u
-Xpd10 pd10 0 ppd q={q10} ton=1.2u toff=2.9u
-Xpd11 pd11 0 ppd q={q11} ton=1.2u toff=2.9u
+Xpd00 pd00 tx 0 ppd q={q00} ton=1.2u toff=2.9u
+Xpd01 pd01 tx 0 ppd q={q01} ton=1.2u toff=2.9u
+Xpd10 pd10 tx 0 ppd q={q10} ton=1.2u toff=2.9u
+Xpd11 pd11 tx 0 ppd q={q11} ton=1.2u toff=2.9u
 
 * ---------------------------------------------------------------- tile and column
 Xtile pd00 pd01 pd10 pd11 rst tx drain sample calb vcl sel0 sel1 col0 col1 vpix 0 pixel_tile
-Xsink col0 col1 vref vcl ibias vpix 0 column_sinks
+Xsink0 col0 vref0 vcl ibias0 vpix 0 column_sinks
+Xsink1 col1 vref1 vcl ibias1 vpix 0 column_sinks
 
 * array column line, and the amplifiers held in their sampling phase
 .include $ROOT/cells/column_amp.sp
 Ccol0 col0 0 1.5p
 Ccol1 col1 0 1.5p
-Xamp0 col0 vref vcm vdda 0 aout0 ibota0 vdda 0 column_amp
-Xamp1 col1 vref vcm vdda 0 aout1 ibota1 vdda 0 column_amp
+Xamp0 col0 vref0 vcm vdda vdda 0 aout0 ibota0 vdda 0 column_amp
+Xamp1 col1 vref1 vcm vdda vdda 0 aout1 ibota1 vdda 0 column_amp

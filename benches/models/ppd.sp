@@ -10,14 +10,16 @@
 * noise. Light is a trapezoid of current that carries exactly q coulombs
 * between ton and toff.
 *
-* The well also pins PD: electrons that pull PD below vpin, such as TX
-* channel charge at turn-off, fall into the well, and the next TX pulse
-* moves them on to FD with the rest. Without the pin PD is a node of a few
-* attofarads that the TX gate drags below ground, and TX then leaks FD's
-* charge into it for the whole integration.
+* The well also pins PD, in both directions while TX is off. Electrons that
+* pull PD below vpin, such as TX channel charge at turn-off, fall into the
+* well, and the next TX pulse moves them on to FD with the rest. Above vpin
+* the pin only restores the potential, since a depleted well has no charge
+* to give. Without the pin PD is a node of a few attofarads that the TX gate
+* drags below ground, or that floats up after TX falls so that the charge
+* exchanged at the next TX pulse depends on how long PD had to relax.
 
-.subckt ppd PD VSS q=0 ton=1u toff=2u
-.param qfull=6f tau=20n vopen=0.5 edge=10n vpin=0.3 gpin=10n
+.subckt ppd PD TX VSS q=0 ton=1u toff=2u
+.param qfull=6f tau=20n vopen=0.5 edge=10n vpin=0.3 gpin=10n vtxoff=0.5
 .param iph={q/(toff-ton-edge)}
 
 * well charge, fC on node WELL
@@ -29,8 +31,20 @@ Vlt    LT   VSS PWL(0 0 {ton} 0 {ton+edge} {iph*1e9} {toff-edge} {iph*1e9} {toff
 Bph    VSS  WELL I = 1e-9*v(LT,VSS)*(1 - exp(-max(qfull*1e15 - v(WELL,VSS), 0)/0.02))
 
 * pinning, 10 ns against the TX overlap on PD
-Bpin   VSS  PD   I = gpin*(vpin - v(PD,VSS))*0.5*(1 + tanh((vpin - v(PD,VSS))/0.01))
+* The pin holds PD from below at every time and from above only once the TX
+* gate is below vtxoff, since while TX conducts an upward pin would draw FD's
+* charge. Electrons that pull PD down fill the well only while TX is on or
+* has just fallen (TXSLOW, 30 ns behind TX), which takes in TX's channel
+* charge at turn-off. With TX off, line coupling and the drawn diffusion's
+* leakage move PD's potential, never the well's charge. The split of the
+* channel charge follows the TX edge, so TX must fall in a few nanoseconds
+* or more, as an array's line does.
+Rtx    TX   TXSLOW 30meg
+Ctx    TXSLOW VSS  1f
+Bpin   VSS  PD   I = gpin*(vpin - v(PD,VSS))*(0.5*(1 + tanh((vpin - v(PD,VSS))/0.01))
++                  + 0.5*(1 - tanh((vpin - v(PD,VSS))/0.01))*0.5*(1 - tanh((v(TX,VSS) - vtxoff)/0.05)))
 Bfill  VSS  WELL I = gpin*(vpin - v(PD,VSS))*0.5*(1 + tanh((vpin - v(PD,VSS))/0.01))
++                  * 0.5*(1 + tanh((v(TXSLOW,VSS) - vtxoff)/0.05))
 
 * transfer, gated by the PD potential that an open TX sets
 Bout   PD   VSS  I = 1e-15*max(v(WELL,VSS), 0)/tau * 0.5*(1 + tanh((v(PD,VSS) - vopen)/0.05))

@@ -23,7 +23,7 @@
 .model done_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
 +                              t_rise=1n t_fall=1n)
 
-.subckt sequencer_lines RST TX DRAIN SAMPLE CALB SEL0 SEL1 AZ AMP SHT SHB SHH DONE
+.subckt sequencer_lines RST TX DRAIN SAMPLE CALB SEL0 SEL1 AZ INCOL INREF SHT SHB SHH DONE
 +                       VDRVP VDRVA VSS
 
 * clock, reset and start
@@ -35,7 +35,7 @@ astart      start logic_high
 * sequencer and row decoder, in the harness's port order
 asequencer  [clk rst_n start]
 +           [d_rst d_tx d_drain_low d_sample d_calb d_sel0 d_sel1
-+            d_az d_amp d_sht d_shb d_shh d_done] sequencer_logic
++            d_az d_incol d_inref d_sht d_shb d_shh d_done] sequencer_logic
 
 * d_cosim starts every output low and the flops reset on the first clock, so
 * CALB and SHH are held at their high idle level while rst_n is low. This
@@ -55,7 +55,8 @@ xsel1       d_sel1      SEL1   VDRVP VSS pixel_driver
 
 * column lines at VDDA
 xaz         d_az        AZ     VDRVA VSS column_driver
-xamp        d_amp       AMP    VDRVA VSS column_driver
+xincol      d_incol     INCOL  VDRVA VSS column_driver
+xinref      d_inref     INREF  VDRVA VSS column_driver
 xsht        d_sht       SHT    VDRVA VSS column_driver
 xshb        d_shb       SHB    VDRVA VSS column_driver
 xshh        d_shh_idle  SHH    VDRVA VSS column_driver

@@ -18,7 +18,7 @@ module readout_column_tb;
 
     logic            rst, tx, drain_low, sample, calb;
     logic [ROWS-1:0] sel;
-    logic            az, amp, sht, shb, shh;
+    logic            az, incol, inref, sht, shb, shh;
     real             light [ROWS];
     real             col, aout, shout, vref;
     real             fd [ROWS];
@@ -33,7 +33,7 @@ module readout_column_tb;
 
     readout_column #(.ROWS(ROWS)) dut (
         .rst(rst), .tx(tx), .drain_low(drain_low), .sample(sample), .calb(calb),
-        .sel(sel), .az(az), .amp(amp), .sht(sht), .shb(shb), .shh(shh),
+        .sel(sel), .az(az), .incol(incol), .inref(inref), .sht(sht), .shb(shb), .shh(shh),
         .light(light), .col(col), .aout(aout), .shout(shout),
         .fd(fd), .y(y), .vref(vref)
     );
@@ -64,7 +64,7 @@ module readout_column_tb;
 
     // ---------------------------------------------------------------- frame
     initial begin
-        {rst, tx, drain_low, sample, sel, az, amp, sht, shb} = '0;
+        {rst, tx, drain_low, sample, sel, az, incol, inref, sht, shb} = '0;
         calb = 1'b1;
         shh  = 1'b1;
         for (int row = 0; row < ROWS; row++)
@@ -101,16 +101,17 @@ module readout_column_tb;
         for (int row = 0; row < ROWS; row++) begin
             wait_until(READ_START + row * ROW_TICKS * TICK);
             #(3 * TICK)  sel[row] = 1'b1;
-            #(TICK)      az = 1'b1;
+            #(TICK)      {az, incol} = 2'b11;
             #(100 * TICK) begin col_read = col; az = 1'b0; end
-            #(TICK)      amp = 1'b1;
+            #(TICK)      incol = 1'b0;
+            #(TICK)      inref = 1'b1;
             #(TICK)      shh = 1'b0;
             #(TICK)      {sht, shb} = 2'b11;
             #(85 * TICK) aout_read = aout;
             #(TICK)      shb = 1'b0;
             #(TICK)      sht = 1'b0;
             #(TICK)      shh = 1'b1;
-            #(TICK)      amp = 1'b0;
+            #(TICK)      inref = 1'b0;
             #(TICK)      sel[row] = 1'b0;
             #(TICK);
             $display("row %0d light %.9e fd_volts %.9e col %.9e aout %.9e shout %.9e vref %.9e",
