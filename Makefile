@@ -137,8 +137,8 @@ characteristics:
 # dark and full-scale levels 4.5 standard deviations about their mean
 tails:
 	mkdir -p $(DOC_OUT)
-	$(PYTHON) tools/sigma_tail.py $(SIGNOFF_RUNS)/readout/spec/values.csv \
-	    dark_level_mismatch full_scale_level_mismatch >$(DOC_OUT)/mismatch_tails.txt
+	$(PYTHON) tools/sigma_tail.py $(SIGNOFF_RUNS)/readout/spec/frame \
+	    pixel_dark_level_v pixel_full_scale_v >$(DOC_OUT)/mismatch_tails.txt
 	cat $(DOC_OUT)/mismatch_tails.txt
 
 datasheet_check:

@@ -23,7 +23,7 @@ Vddlog  vdda_log  0         {vdd}
 Vref    vref_src  0         {vref_level}
 Rref    vref_src  vref      10k
 Cref    vref      0         2p
-Vcm     vcm_src   0         1.20
+Vcm     vcm_src   0         1.25
 Rcm     vcm_src   vcm       10k
 Ccm     vcm       0         2p
 Vcmsh   vcmsh_src 0         0.50

@@ -22,7 +22,7 @@ Vdrvp   vdrvp   0 {vpix}
 Vdrva   vdrva   0 {vdd}
 Vclamp  vcl_s   0 1.40
 Rclamp  vcl_s   vcl 10
-Vcm     vcm_s   0 1.20
+Vcm     vcm_s   0 1.25
 Rcm     vcm_s   vcm 100
 Vcmsh   vcmsh_s 0 0.50
 Rcmsh   vcmsh_s vcmsh 100

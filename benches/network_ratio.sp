@@ -7,7 +7,7 @@ network_ratio - Cs/Cf of the amplifier network from two charge steps
 * integrated. COL steps with INCOL closed, then OUT steps with COL held. AZ
 * stays low, so the reset switch is open throughout.
 
-.param vcm_level = 1.20
+.param vcm_level = 1.25
 .param col_level = 0.60
 .param vstep     = 0.20
 .param tcol      = 1u

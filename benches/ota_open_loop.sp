@@ -3,7 +3,7 @@ ota_open_loop - OTA open-loop gain and unity-gain frequency into the amplify-pha
 * ota_open_loop.sp - OTA open-loop gain into the amplifier's load
 * ----------------------------------------------------------------------------
 
-.param vcm_level = 1.20
+.param vcm_level = 1.25
 .param out_level = 0.80
 
 * ---------------------------------------------------------------- supply and bias

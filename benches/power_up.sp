@@ -39,7 +39,7 @@ Vdrva   vdrva   0 PWL(0 0 {t_dda} 0 {t_dda+ramp} {vdd})
 * The references are buffered from VDDA and the bias currents need 0.2 V of
 * headroom on their own supply, so no source drives the IP while its supply
 * is still down.
-Bcm     vcm_s   0 V = min(1.20, v(vdda))
+Bcm     vcm_s   0 V = min(1.25, v(vdda))
 Rcm     vcm_s   vcm 100
 Bcmsh   vcmsh_s 0 V = min(0.50, v(vdda))
 Rcmsh   vcmsh_s vcmsh 100

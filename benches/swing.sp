@@ -10,6 +10,11 @@ swing - linear swing at the pixel output
 .param q00=0 q01=0 q10=0 q11=0 drst=0 rip=0 rphase=0 t_again=1 t_pdr=1
 .include $ROOT/benches/models/pixel_phase.sp
 
+* At the default tolerances the levels of neighbouring charges scattered by
+* about 1 mV with the pinned photodiode model, more than 1% of the small
+* spans near dark allows, so the tolerances are tightened.
+.options reltol=1e-5 vntol=1e-8
+
 .control
 alterparam q10=0f
 reset

@@ -63,14 +63,19 @@ is one hand-written SPICE subcircuit.
        COL1 VPIX VSS
      - four pixels at a 14 um pitch, row r on SELr, column c on COLc
    * - column_sinks
-     - COL0 COL1 VREF VCLAMP IBIAS VPIX VSS
-     - two cascoded 5 uA sinks, their bias from IBIAS, a replica SF2 for VREF
+     - COL VREF VCLAMP IBIAS VPIX VSS
+     - one column's cascoded 5 uA sink, its bias from IBIAS, a replica SF2
+       with its own sink for VREF
    * - ota
      - INP INN OUT IBIAS VDDA VSS
      - folded cascode, NMOS input pair, 5 uA reference into IBIAS
+   * - column_amp_network
+     - COL VREF AZ INCOL INREF OUT INN VDDA VSS
+     - Cs = 1 pF and Cf = 0.25 pF as 16 and 4 units of 62.5 fF, the COL
+       (INCOL), reference (INREF) and Cf reset (AZ) switches
    * - column_amp
-     - COL VREF VCM AZ AMP OUT IBIAS VDDA VSS
-     - Cs = 1 pF, Cf = 0.25 pF, input, reset and amplify switches, one OTA
+     - COL VREF VCM AZ INCOL INREF OUT IBIAS VDDA VSS
+     - column_amp_network and one ota
    * - column_sh
      - IN OUT VCMSH VRH SHT SHB SHH VDDA VSS
      - Csh = 1 pF, top (SHT), bottom-plate (SHB) and hold (SHH) switches
@@ -95,14 +100,14 @@ follow the corner's supply.
      - 1.40 V
      - clamp level of Y and the clamp PMOS n-well
    * - VCM
-     - 1.20 V
+     - 1.25 V
      - OTA common mode, the amplifier's dark level
    * - VCMSH, VRH
      - 0.50 V, 1.30 V
      - S/H bottom-plate level and hold level of the input plate
    * - IBIAS (sinks)
      - 2 uA in
-     - sink and replica reference
+     - sink and replica reference, one per column
    * - IBIAS (OTA)
      - 5 uA in
      - OTA reference, one per column
@@ -142,9 +147,13 @@ registered and change on the rising clock edge.
    * - row[ROW_BITS-1:0], sel_en
      - out
      - row address and select enable, decoded to SEL lines by row_decoder
-   * - az, amp
+   * - az
      - out
-     - amplifier auto-zero and amplify switches
+     - Cf reset switch, closed in the auto-zero phase
+   * - incol, inref
+     - out
+     - amplifier input switches from COL and from VREF; incol opens one tick
+       after az, and inref closes one tick after incol opens
    * - sht, shb, shh
      - out
      - S/H top, bottom-plate and hold switches (SHH idles closed)
@@ -188,8 +197,10 @@ table lists one frame in order.
      - SF1 charges X for t2, then SAMPLE low
      - 1.04 us
    * - Row read, each row
-     - SEL high, AZ for 2 us, AMP, SHH opens, SHT and SHB close, SHB opens
-       (the sampling instant), SHT opens, SHH closes, SEL low
+     - SEL high, AZ and INCOL for 2 us, AZ opens, INCOL opens a tick later,
+       INREF closes a tick after that, SHH opens, SHT and SHB close, SHB
+       opens (the sampling instant), SHT opens, SHH closes, INREF opens,
+       SEL low
      - 4 us
 
 t2 makes the charged capacitance per unit time of the two samples equal,
@@ -250,7 +261,8 @@ standard cells as line drivers.
 The conditions are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V,
 -20 C, resistors and capacitors high) and fast_hot (ff, 1.89 V, 85 C, low).
 Rows stated at 85 C run at 85 C at every corner, and mismatch runs draw 8
-fixed-seed samples at typical. Every figure in the tables below comes from
+fixed-seed samples at typical for the frame gain and 16 for the dark and
+full-scale levels, whose rows hold the mean and three standard deviations. Every figure in the tables below comes from
 the last CI run of ``signoff run`` on the configuration named in the
 table's title, and the netlist column says whether it was simulated on the
 model, the schematic, the extracted layout or the routed logic. Where a row
@@ -268,12 +280,17 @@ three recorded attempts reached 13.7 mV at best (design notes, section 6).
 Analog power counts VDDA and VPIX with the bench bias currents, and leaves
 out the logic and the line drivers.
 
-The frame bench runs the sequencer at two row slots of exposure. At one slot,
-where the global phase starts 1.16 us after the photodiode reset is
-released, the dark pedestal at fast_hot read +5.7 to +14.7 mV, outside its
-10 mV row, against -5.2 to +3.8 mV at two slots and -2.2 to +5.9 mV at four
-(scratch runs of the frame bench at fast_hot). The cause is not found yet,
-and the figure stays listed in signoff/pending (design notes, 1.12).
+The frame bench runs the sequencer at two row slots of exposure, and the
+pedestal bench runs the release, the global phase and two reads at the
+shortest exposure (a setting of 0, 2.88 us) and at one and two slots. Both
+hold the dark pedestal within 10 mV at every corner (rows dark_pedestal and
+dark_pedestal_exposure).
+
+The reset-rejection row is missed. With a full-scale pixel in the bench and
+the photodiode pinned in both directions, a 20 mV step in the FD reset level
+moves the output by up to 1.53 mV (slow_cold), against 0.6 mV. Three front
+end changes were tried and recorded, and none met it (design notes, 1.13).
+The row stands in signoff/pending with that figure.
 
 5 Noise
 =======
@@ -381,10 +398,15 @@ is the sh_linearity row of section 4.
 8 Layout
 ========
 
-The pixel tile and the column sinks are drawn by Magic Tcl scripts from the
-kit's device generators. Both are clean in KLayout's DRC deck and in
-Magic's full rules and match LVS (configurations pixel_tile and
-column_sinks). The table gives their sizes.
+Columns are read out alternately at the top and bottom edges of the array,
+so each column's readout lies in a slice 28 um wide, two pixel pitches. The
+slice holds the column's sink with its own VREF replica and bias branch, the
+amplifier's capacitor network, its OTA and the S/H, stacked in that order
+from the array edge. The pixel tile and the four leaves of the slice are
+drawn by Magic Tcl scripts from the kit's device generators. Each is clean
+in KLayout's DRC deck and in Magic's full rules and matches LVS in its own
+configuration, and each leaf's own row runs on its extracted netlist. The
+table gives their sizes, read from the GDS that ``make layout`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -392,23 +414,48 @@ column_sinks). The table gives their sizes.
 
    * - Block
      - Size
-     - Area
+     - Matching
    * - pixel_tile, 2 x 2 pixels
      - 28.0 x 28.0 um
-     - 784 um2
-   * - column_sinks, two columns and the replica
-     - 28.8 x 14.3 um
-     - 411 um2
+     - four identical pixels
+   * - column_sinks, one column
+     - 23.2 x 13.5 um
+     - sink, replica sink and bias as interleaved 0.5 um units with dummies
+   * - column_amp_network
+     - 28.0 x 79.7 um
+     - 16 Cs and 4 Cf units of 62.5 fF in one array, Cf in the centre row,
+       a ring of dummy units, INN on metal4 over VSS
+   * - ota
+     - 27.4 x 54.2 um
+     - input pair and both mirrors interdigitated (A A B B B B A A) with
+       dummies
+   * - column_sh
+     - 28.0 x 33.4 um
+     - one 1 pF plate, OUT kept about 9 um from SHT and SHB
+   * - column slice, the four leaves stacked
+     - 28.0 x 180.7 um
+     - 5059 um2
 
 Each pixel has C2 (Y) and C1 (VSS) as two top plates on one shared metal3
 plate (X), the row lines on metal1 under the plate with a VSS shield on
-metal2 between, and the column line on metal5. The sinks are rows of
-identical 0.5 um fingers, so that their narrow-width threshold shifts match.
+metal2 between, and the column line on metal5. PD is the TX source, with
+its generator contact and a label on local interconnect, and no metal1.
+The sinks are rows of identical 0.5 um fingers, so that their narrow-width
+threshold shifts match.
 
 .. image:: layout_pixel_tile.png
    :width: 360
 
 .. image:: layout_column_sinks.png
+   :width: 360
+
+.. image:: layout_column_amp_network.png
+   :width: 360
+
+.. image:: layout_ota.png
+   :width: 360
+
+.. image:: layout_column_sh.png
    :width: 360
 
 9 Real-number model

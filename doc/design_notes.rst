@@ -150,8 +150,86 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    hold the pedestal, but it would raise the shortest exposure above one
    row slot, and a setting of zero would miss the exposure rows. That
    trade is not made yet. The frame bench runs at two slots, whose exposure
-   spans the dark frame's whole read, and the one-slot figure stays in
+   spans the dark frame's whole read, and the one-slot figure stayed in
    signoff/pending as a listed miss.
+
+   The cause was the photodiode model. It pinned PD only from below, so
+   after TX fell PD floated up from 0.288 V to 0.356 V and relaxed over
+   microseconds, and the charge exchanged at the next TX pulse followed
+   that time. The model now holds PD both ways while TX is off (1.14). The
+   replica follower was then shortened from 0.8 to 0.6 um, which moved the
+   pedestal down by about 13 mV at every corner. The pedestal bench runs
+   the sequencer's release, global phase and first two reads at the
+   shortest exposure (2.88 us, a setting of 0) and at one and two row
+   slots. Before the replica change it read +9.9 to +18.8 mV over the
+   three corners. After it, it reads -1.7 to +4.4 mV (scratch runs with
+   signoff sim, pedestal bench, typical, slow_cold and fast_hot).
+
+1.13 Reset rejection over the whole swing
+   The reset_step bench now reads a dark pixel, one near half swing and
+   one beyond the 200 mV of the linear swing at the column line (211 to
+   247 mV), and prints the worst residue, each scaled to 20 mV at its own
+   FD. With the photodiode pinned both ways (1.14) the figure is missed at
+   every corner, as the table shows (signoff sim, reset_step bench,
+   extracted tile and slice).
+
+   =========  ========  =========  ==========  ====================
+   Corner     Dark      Half       Full scale  FD swing per charge
+   =========  ========  =========  ==========  ====================
+   typical    0.67 mV   0.95 mV    1.36 mV     +0.57%
+   slow_cold  0.84 mV   1.05 mV    1.53 mV     +0.67%
+   fast_hot   0.61 mV   0.54 mV    0.87 mV     +0.46%
+   =========  ========  =========  ==========  ====================
+
+   The parts were measured on the full-scale pixel. FD's swing for a fixed
+   charge grows by 0.46 to 0.67% per 20 mV of reset level, and SF1's gain
+   changes by -0.06 to +0.12%. The dark pixel's residue was traced in the
+   waveforms at typical. The TX channel charge left on the photodiode side
+   at the release and at the transfer differ by 1.55 aC between the two
+   runs in each case, so they cancel. FD's dark movement between the two
+   sample ends still differs by 1.4 mV at FD between the two runs, and that
+   part is not traced to one device yet. During the transfer FD sits near
+   0.92 V, pulled down through SF1's channel by the low DRAIN, so TX
+   conducts in its linear region and its channel charge follows FD's
+   level. Before the model was corrected the dark pixel read 0.27 mV,
+   since PD could float and give charge back. Three changes were tried,
+   each on the extracted tile with the corrected model, and none met the
+   row.
+
+   ===  ==========================================  ======================
+   No.  Change                                      Worst over the corners
+   ===  ==========================================  ======================
+   1    1.4 fF of linear capacitance added on FD,   2.24 mV (slow_cold,
+        charges doubled                             dark)
+   2    3.0 fF added on FD, charges tripled         1.85 mV (slow_cold,
+                                                    dark)
+   3    TX falling in 180 ns instead of 2 ns        2.61 mV (slow_cold,
+                                                    full scale)
+   ===  ==========================================  ======================
+
+   More FD capacitance cuts the signal-dependent part (full scale 1.08 mV
+   at typical with 3 fF) but raises the dark part, because FD's step at the
+   transfer, and so TX's charge, grows towards the full 20 mV. A slow TX
+   edge returns more of the channel to FD. The row stays in signoff/pending
+   with the best figure, 1.53 mV, from the unchanged front end. Not tried
+   yet: a TX high level below VPIX, so that TX stays saturated at FD's
+   side during the transfer, and a smaller SF1, whose channel pulls FD down
+   by about 0.4 V when DRAIN goes low.
+
+1.14 Photodiode pinned in both directions
+   The model now holds PD at 0.3 V from below at every time and from above
+   while TX is below 0.5 V. Electrons that pull PD below the pin enter the
+   well only while TX is on or up to 30 ns after it falls, so the channel
+   charge at turn-off reaches the well and line coupling does not. A
+   first version that let the pin count charge at any time filled the well
+   from the drawn diffusion's leakage and from DRAIN coupling (52 aC before
+   the transfer in a dark pixel). A version that counted only while TX was
+   above 0.5 V lost the channel charge of a 2 ns edge. The split of the
+   channel charge follows the TX edge: with 0.1 ns edges the pedestal
+   bench read +13 to +19 mV at typical, against -1.7 to +3.5 mV with 2 ns
+   edges. The frame bench's pixel-line drivers therefore drive the tile
+   through 1 kohm and 2 pF of array line, a 2 ns edge, where the bare kit
+   buffer had given 0.1 ns and a dark pedestal of +45 to +50 mV.
 
 2 Column amplifier and OTA
 ==========================
@@ -179,6 +257,15 @@ Each entry gives the failure seen in simulation, its cause and the fix.
 2.6 Settle measures failed
    ``{param}`` expressions are not evaluated inside ``.control``. The deck
    uses ``.csparam`` and the source's branch current.
+
+2.7 Open-loop gain against the closed-loop gain error
+   The drawn OTA gives 71.3 to 73.9 dB of DC gain with OUT at 0.8 V and a
+   1.3 pF load (ota configuration, extracted), and about 65 dB at the
+   0.4 V end of the swing on the schematic. Holding 1/(A beta) within 0.1%
+   at beta = 0.19 would need 74.4 dB, so the gain error is 0.10 to 0.14%
+   at 0.8 V. It scales every column alike and does not enter the settling
+   row, which is judged against the final value. The ota row holds the DC
+   gain at 68.4 dB or more, a 0.2% gain error.
 
 3 Sample-and-hold
 =================
@@ -357,8 +444,24 @@ bench showed 496 uA per clamp junction, which is finding D7.
 
 8.3 PD label lost
    Magic writes a label on diffusion as a layer that it reads back as
-   mvpdiff, which left PD open in LVS. PD keeps a contact on the TX source
-   just outside the photodiode window, with the label on metal1.
+   mvpdiff, which left PD open in LVS. PD first kept a contact on the TX
+   source with a metal1 pad. The pad and its mcon are now gone and the
+   label sits on the generator's local interconnect. A drawing with the
+   source contact removed as well, labelled on the diffusion or on a
+   diffusion patch of the source's size, failed LVS in the same way (four
+   unmatched source/drain nets), so it stands in signoff/pending as a tool
+   row.
+
+8.5 The column slice
+   Every leaf of a column's slice is drawn at most 28.0 um wide and passes
+   DRC and LVS in its own configuration. Three leaves needed a change to
+   their schematic. The wire loads of the OTA, the network and the S/H
+   went before their first LVS, since LVS refuses ideal elements. Four
+   250 fF units and a dummy ring do not fit 28 um, so Cs is 16 and Cf 4
+   units of 62.5 fF (3.28 x 8.96 um), equal at typical to within 0.003%.
+   Magic counts each unit's metal4 top-plate strap over its metal3 plate as
+   about 3.2 fF of wiring, so the extracted Cs and Cf read about 5% above
+   the model while their ratio holds within 0.03% of 4.
 
 8.4 DRC on the first tile
    The clamp drain took the wrong contact (viadrn in place of viasrc), the

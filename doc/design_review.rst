@@ -192,3 +192,80 @@ same form as above.
      - frame bench rows full_scale_level and full_scale_level_mismatch;
        test of the computation in tests/test_frame_post.py
 
+
+3 Third round
+=============
+
+The signed-off design was reviewed again by reading its netlists, benches
+and layout scripts and by three simulations at typical and slow_cold. The
+table lists the findings that bear on the present design. No requirement
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D19
+     - The reset-step residue grows with the signal, about 0.45% of it per
+       20 mV, so a pixel near 200 mV moved 0.88 to 0.99 mV at typical while
+       the bench stopped at half swing (0.58 mV).
+     - blocks reset_rejection
+     - The bench measures dark, half swing and a full-scale pixel of at
+       least 200 mV at the column line, and prints the worst. Three front
+       end changes were recorded (design notes, 1.13). None meets 0.6 mV
+       once the photodiode is pinned both ways.
+     - reset_step bench at every corner, extracted; the row stands in
+       signoff/pending with its best figure
+   * - D20
+     - The dark pedestal held only at the frame bench's two row slots of
+       exposure (+14.7 mV at one slot, fast_hot), because PD floated up
+       after TX fell and relaxed over microseconds.
+     - blocks an own row at legal settings
+     - The photodiode model pins PD both ways while TX is off and counts
+       charge into its well only around TX pulses. The replica follower
+       is 0.6 um long, which centres the pedestal.
+     - pedestal bench at 0, 1 and 2 row slots, row dark_pedestal_exposure
+       at every corner; frame bench row dark_pedestal
+   * - D21
+     - The amplifier's COL switch opened on AZ and the Cf reset switch one
+       inverter delay later, so the COL switch's charge reached the floating
+       summing node.
+     - degrades margin
+     - Separate INCOL and INREF controls. The reset switch opens one tick
+       before INCOL, and INREF closes one tick after INCOL opens.
+     - amp_linearity bench, row amp_linearity at every corner; sequencer
+       testbench order checks
+   * - D22
+     - The single-read dark level spread about 40 mV rms at the amplifier
+       over 8 samples, so a full-scale pixel at the tail reaches the 0.25 V
+       floor near 3.6 sigma, which every-sample rows on 8 samples cannot
+       show.
+     - verification gap
+     - 16 samples, dark and full-scale levels judged at three standard
+       deviations about the mean, and 4.5 standard deviations given in
+       the datasheet from the same values.
+     - rows dark_level_mismatch and full_scale_level_mismatch (statistic
+       3sigma); tools/sigma_tail.py with tests/test_sigma_tail.py
+   * - D23
+     - The tile drew the pinned photodiode as a contacted n+ diffusion with
+       a metal pad, and the bench model assumed none.
+     - verification gap
+     - The mcon and the metal1 pad are gone. The generator's diffusion
+       contact stays, because the LVS reader cannot type a label on bare
+       diffusion (design notes, 8.3), and the model's pin holds PD.
+     - pixel_tile LVS and extraction; pedestal bench; the uncontacted
+       drawing stands in signoff/pending as a tool row
+   * - D26
+     - With columns read at the top and bottom edges, the top slices had no
+       VREF, since the replica sat in the bottom block.
+     - breaks single read for half the columns
+     - Every slice carries its own sink, replica and bias branch.
+       column_sinks is one column, 23.2 um wide, and every leaf of the
+       slice is at most 28.0 um wide.
+     - frame bench with one slice per column; each leaf's own
+       configuration with DRC, LVS and its row on the extracted netlist

@@ -25,7 +25,7 @@ module readout_column #(
     parameter real COL_OFFSET = 0.0,
 
     // column amplifier
-    parameter real VCM        = 1.20,
+    parameter real VCM        = 1.25,
     parameter real AMP_GAIN   = 4.0,
     parameter real AMP_OFFSET = 0.0,
     parameter real AOUT_MIN   = 0.25,

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module readout_column_amp #(
-    parameter real VCM        = 1.20,
+    parameter real VCM        = 1.25,
     parameter real AMP_GAIN   = 4.0,
     parameter real AMP_OFFSET = 0.0,
     parameter real AOUT_MIN   = 0.25,

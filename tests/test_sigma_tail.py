@@ -7,9 +7,14 @@ import pytest
 from tools.sigma_tail import main, sample_values, tail_range
 
 
-def write_values(path, lines):
-    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
-    return path
+def write_samples(folder, levels, name="pixel_dark_level_v"):
+    for sample, level in enumerate(levels, start=1):
+        run = folder / f"typical_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"gain_00 = 2.7\n{name} = {level}\n")
+    (folder / "typical").mkdir()
+    (folder / "typical" / "post.log").write_text(f"{name} = 9.9\n")
+    return folder
 
 
 def test_tail_known():
@@ -35,41 +40,36 @@ def test_tail_rejects_bad_input():
         tail_range([1.0, 2.0], 0)
 
 
-def test_sample_values_keep_only_samples(tmp_path):
-    path = write_values(tmp_path / "values.csv", [
-        "dark_level_mismatch,typical sample 1,1.20,V,extracted",
-        "dark_level_mismatch,typical sample 1,1.24,V,extracted",
-        "dark_level_mismatch,typical sample 2,1.10,V,extracted",
-        "dark_level_mismatch,typical,1.50,V,extracted",
-        "full_scale_level_mismatch,typical sample 1,0.40,V,extracted",
-    ])
-    values, samples = sample_values(path, "dark_level_mismatch")
-    assert sorted(values) == [1.10, 1.20, 1.24]
-    assert samples == 2
+def test_samples_in_order_without_the_corner_run(tmp_path):
+    levels = [1.2, 1.1, 1.3, 1.0, 1.25, 1.15, 1.05, 1.35, 1.22, 1.18, 1.12]
+    write_samples(tmp_path, levels)
+    found = sample_values(tmp_path, ["pixel_dark_level_v"])
+    assert found["pixel_dark_level_v"] == levels
 
 
-def test_missing_row_fails(tmp_path):
-    path = write_values(tmp_path / "values.csv", ["dark_level,typical,1.2,V,extracted"])
-    with pytest.raises(ValueError, match="no sample values"):
-        sample_values(path, "dark_level_mismatch")
+def test_missing_figure_fails(tmp_path):
+    write_samples(tmp_path, [1.2, 1.1], name="dark_level_v")
+    with pytest.raises(ValueError, match="pixel_dark_level_v"):
+        sample_values(tmp_path, ["pixel_dark_level_v"])
 
 
 def test_garbled_value_fails(tmp_path):
-    path = write_values(tmp_path / "values.csv", ["dark_level_mismatch,typical sample 1,abc,V,x"])
+    write_samples(tmp_path, ["abc", 1.1])
     with pytest.raises(ValueError, match="unparsed"):
-        sample_values(path, "dark_level_mismatch")
+        sample_values(tmp_path, ["pixel_dark_level_v"])
 
 
-def test_missing_file_fails(tmp_path):
+def test_no_samples_fails(tmp_path):
+    with pytest.raises(ValueError, match="no sample folders"):
+        sample_values(tmp_path, ["pixel_dark_level_v"])
+
+
+def test_missing_folder_fails(tmp_path):
     with pytest.raises(OSError):
-        main([str(tmp_path / "none.csv"), "dark_level_mismatch"])
+        main([str(tmp_path / "none"), "pixel_dark_level_v"])
 
 
 def test_main_prints_the_band(tmp_path, capsys):
-    path = write_values(tmp_path / "values.csv", [
-        "dark_level_mismatch,typical sample 1,1.0,V,x",
-        "dark_level_mismatch,typical sample 2,2.0,V,x",
-        "dark_level_mismatch,typical sample 3,3.0,V,x",
-    ])
-    main([str(path), "dark_level_mismatch", "--sigmas", "3"])
+    write_samples(tmp_path, [1.0, 2.0, 3.0])
+    main([str(tmp_path), "pixel_dark_level_v", "--sigmas", "3"])
     assert "3 sigma -1.0000 to 5.0000" in capsys.readouterr().out

@@ -32,6 +32,7 @@ BEFORE_EDGE = 20e-9
 AFTER_SELECT = 40e-9
 
 PIXELS = [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
+SPREAD_PIXEL = "00"
 
 
 def vector_names():
@@ -143,6 +144,10 @@ def main():
                              ("pedestal_mv", "pedestal", 1000)]:
         for values in figures.values():
             print(f"{name} = {scale * values[key]:.4f}")
+
+    # one pixel's levels, one value a mismatch sample, for the spread rows
+    print(f"pixel_dark_level_v = {figures[SPREAD_PIXEL]['dark_level']:.4f}")
+    print(f"pixel_full_scale_v = {figures[SPREAD_PIXEL]['full_scale']:.4f}")
 
     pixels = list(figures)
     index, worst = least_margin([figures[pixel]["gain"] for pixel in pixels], GAIN_LOW, GAIN_HIGH)

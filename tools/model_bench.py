@@ -22,7 +22,7 @@ from tools.runlog import print_figures, read_figures, run_deck, signoff_environm
 # ---------------------------------------------------------------- conditions
 CHARGE       = 0.15e-15    # C, about 100 mV at FD, as the gain bench
 VCLAMP       = 1.40        # V
-VCM          = 1.20        # V
+VCM          = 1.25        # V
 VCMSH        = 0.50        # V
 VRH          = 1.30        # V
 SINK_BIAS    = 2e-6        # A into IBIAS

@@ -1,20 +1,23 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# sigma_tail.py - mismatch tails from sign-off sample values
+# sigma_tail.py - mismatch tails from a bench's sample runs
 # ----------------------------------------------------------------------------
 
-"""Prints, for each named row, the mean and the band of K standard deviations
-about it over every value that the row's mismatch samples gave in a
-values.csv of `signoff run`."""
+"""Prints, for each named figure, the mean and the band of K standard
+deviations about it over the mismatch samples of one bench of a `signoff
+run`, one value a sample, read from each sample folder's post.log."""
 
 import argparse
-import csv
 import math
 import re
 import sys
 from pathlib import Path
 
-SAMPLE = re.compile(r"^(?P<corner>[a-z_]+)(?: temp=-?\d+)? sample (?P<sample>\d+)$")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tools.runlog import read_figures
+
+SAMPLE = re.compile(r"^(?P<corner>[a-z_]+)_sample_(?P<sample>\d+)$")
 
 
 def tail_range(values, sigmas):
@@ -31,40 +34,32 @@ def tail_range(values, sigmas):
     return mean, mean - sigmas * spread, mean + sigmas * spread
 
 
-def sample_values(path, row):
-    """Every value of row at a mismatch sample, with the number of samples."""
-    values, samples = [], set()
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: no row, where and value columns")
-        for line in reader:
-            if line["row"] != row:
-                continue
-            match = SAMPLE.match(line["where"].strip())
-            if not match:
-                continue
-            try:
-                values.append(float(line["value"]))
-            except ValueError as error:
-                raise ValueError(f"{path}: unparsed value {line['value']!r} of {row}") from error
-            samples.add(match.group("sample"))
-    if not values:
-        raise ValueError(f"{path}: no sample values of {row}")
-    return values, len(samples)
+def sample_values(bench_folder, names, log="post.log"):
+    """{name: [one value per sample]} from every CORNER_sample_N folder."""
+    folders = sorted((folder for folder in Path(bench_folder).iterdir()
+                      if folder.is_dir() and SAMPLE.match(folder.name)),
+                     key=lambda folder: int(SAMPLE.match(folder.name).group("sample")))
+    if not folders:
+        raise ValueError(f"{bench_folder}: no sample folders")
+    values = {name: [] for name in names}
+    for folder in folders:
+        figures = read_figures(folder / log, names)
+        for name in names:
+            values[name].append(figures[name])
+    return values
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", type=Path)
-    parser.add_argument("rows", nargs="+")
+    parser.add_argument("bench_folder", type=Path)
+    parser.add_argument("figures", nargs="+")
     parser.add_argument("--sigmas", type=float, default=4.5)
     args = parser.parse_args(argv)
 
-    for row in args.rows:
-        values, samples = sample_values(args.values, row)
-        mean, low, high = tail_range(values, args.sigmas)
-        print(f"{row}: {len(values)} values from {samples} samples, mean {mean:.4f}, "
+    values = sample_values(args.bench_folder, args.figures)
+    for name in args.figures:
+        mean, low, high = tail_range(values[name], args.sigmas)
+        print(f"{name}: {len(values[name])} samples, mean {mean:.4f}, "
               f"{args.sigmas:g} sigma {low:.4f} to {high:.4f}")
 
 

@@ -23,7 +23,7 @@ Vclamp  vcl_s   0 1.40
 Rclamp  vcl_s   vcl 10
 Vdda    vdda_s  0 {vdd}
 Rdda    vdda_s  vdda 0.5
-Vcm     vcm_s   0 1.20
+Vcm     vcm_s   0 1.25
 Rcm     vcm_s   vcm 100
 Iota0   vdda    ibota0 5u
 Iota1   vdda    ibota1 5u

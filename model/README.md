@@ -14,7 +14,7 @@ under Icarus Verilog (`iverilog -g2012`) as fast as the sequencer around it.
 |---|---|---|
 | readout_pixel | readout_pixel.sv | photodiode, FD, SF1 onto X, C2 and the clamp onto Y |
 | readout_column_line | readout_column_line.sv | SF2 and SEL of the selected row, the sink and the VREF replica |
-| readout_column_amp | readout_column_amp.sv | Cs, Cf and the OTA in their AZ and AMP phases |
+| readout_column_amp | readout_column_amp.sv | Cs, Cf and the OTA in their AZ, INCOL and INREF phases |
 | readout_sample_hold | readout_sample_hold.sv | Csh, SHT, SHB and SHH |
 | readout_column | readout_column.sv | the column, with ROWS pixels |
 
@@ -25,7 +25,7 @@ switch they drive is closed, except CALB, whose clamp is closed when it is low.
 |---|---|---|---|
 | rst, tx, drain_low, sample, calb | in | logic | global pixel lines (drain_low high pulls DRAIN low) |
 | sel | in | logic [ROWS-1:0] | one SEL per row |
-| az, amp, sht, shb, shh | in | logic | amplifier and S/H switches |
+| az, incol, inref, sht, shb, shh | in | logic | amplifier and S/H switches |
 | light | in | real [ROWS] | photocurrent of each row's pixel (A) |
 | col, aout, shout | out | real | column line, amplifier output, held output (V) |
 | fd, y | out | real [ROWS] | each pixel's FD and storage node Y (V) |
@@ -52,9 +52,11 @@ Where several rows are selected the highest Y takes the line, and with none
 the sink pulls it to ground.
 
 Column amplifier. While AZ is high AOUT equals VCM and COL is tracked. When AZ
-falls COL is held as COL_AZ, and while AMP is high
-AOUT = VCM + AMP_GAIN (COL_AZ - VREF) + AMP_OFFSET, clipped to AOUT_MIN and
-AOUT_MAX. AOUT holds when both phases are off.
+falls COL is held as COL_AZ. Cs is then driven by COL while INCOL stays high
+and by VREF while INREF is high, and
+AOUT = VCM + AMP_GAIN (COL_AZ - V_IN) + AMP_OFFSET, with V_IN the level that
+drives Cs, clipped to AOUT_MIN and AOUT_MAX. AOUT holds when every input
+switch is open.
 
 S/H. While SHT is closed and SHH open the input plate follows AOUT. While SHB
 is closed SHOUT equals VCMSH and the input level is tracked, and SHB opening
@@ -84,7 +86,7 @@ the default. All values are in SI units. The table lists them.
 | VREF | vref | V | 0.72 | replica level | column deck |
 | A2 | a2 | V/V | 0.85 | SF2 gain from Y before SEL to COL | column deck, chord over the signal |
 | COL_OFFSET | col_offset | V | 0.0 | dark COL - VREF beyond A2 x PEDESTAL | pixel deck, dark read |
-| VCM | vcm | V | 1.20 | OTA common mode | the bench rail |
+| VCM | vcm | V | 1.25 | OTA common mode | the bench rail |
 | AMP_GAIN | amp_gain | V/V | 4.0 | Cs/Cf in effect | amplifier deck, line fit |
 | AMP_OFFSET | amp_offset | V | 0.0 | AOUT - VCM at COL = VREF | amplifier deck, line fit |
 | AOUT_MIN | aout_min | V | 0.25 | lowest amplifier output | amplifier deck, COL 350 mV below VREF |
