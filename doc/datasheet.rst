@@ -286,9 +286,39 @@ shortest exposure (a setting of 0, 2.88 us) and at one and two slots. Both
 hold the dark pedestal within 10 mV at every corner (rows dark_pedestal and
 dark_pedestal_exposure).
 
+Under mismatch the amplifier's dark and full-scale levels of one pixel are
+held at three standard deviations about their mean over 16 fixed-seed
+samples. A megapixel array needs about 4.5, which tools/sigma_tail.py
+computes from the same samples (``make tails``). The table gives both from
+the readout run of CI on a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Level at the amplifier
+     - Mean
+     - 3 sigma
+     - 4.5 sigma
+   * - Dark
+     - 1.235 V
+     - 1.094 to 1.375 V
+     - 1.024 to 1.446 V
+   * - Full scale, 200 mV at the column
+     - 0.435 V
+     - 0.294 to 0.575 V
+     - 0.224 to 0.646 V
+
+The standard deviation is 47 mV, mostly SF2 against its replica. At 4.5
+sigma both ends leave the amplifier's 0.25 to 1.41 V range, by 36 mV at the
+dark end and 26 mV at full scale. The range's ends lie 3.7 standard
+deviations above the mean dark level and 3.9 below the mean full-scale
+level, so in single read about 1e-4 of the pixels clip in the dark and
+4e-5 at full scale, for a Gaussian spread.
+
 The reset-rejection row is missed. With a full-scale pixel in the bench and
 the photodiode pinned in both directions, a 20 mV step in the FD reset level
-moves the output by up to 1.53 mV (slow_cold), against 0.6 mV. Three front
+moves the output by up to 1.52 mV (slow_cold), against 0.6 mV. Three front
 end changes were tried and recorded, and none met it (design notes, 1.13).
 The row stands in signoff/pending with that figure.
 
@@ -304,8 +334,8 @@ C1 = C2 = 60 fF (70 fF drawn, capacitors low), Cp = 3 fF and A2 = 0.85. The
 noise bench takes C1, C2, Cp and A2 from AC runs on the extracted tile, SF2,
 SEL and the sink from .noise at the column line with 1.5 pF and Cs on it, and
 SF1 flicker from .noise at its sampling bias through the CDS interval. The
-table compares the two at fast_hot, the worst corner (readout configuration,
-noise bench, extracted tile and sinks).
+table compares the two at fast_hot, the worst corner (the readout run of CI
+on a fresh clone, noise bench, extracted tile and sinks).
 
 .. list-table::
    :header-rows: 1
@@ -317,19 +347,19 @@ noise bench, extracted tile and sinks).
      - Bench, typical
    * - C1, C2, Cp
      - 60, 60, 3 fF
-     - 73.95, 64.65, 4.04 fF
-     - 83.68, 74.34, 4.07 fF
+     - 73.95, 64.65, 4.03 fF
+     - 83.68, 74.34, 4.06 fF
    * - A2
      - 0.85
      - 0.8746
      - 0.8694
    * - kT/C on Y, upper bound
      - 328 uV
-     - 313.3 uV
-     - 293.3 uV
+     - 313.4 uV
+     - 293.4 uV
    * - kT/C on X
      - 226 uV
-     - 207.6 uV
+     - 207.7 uV
      - 195.9 uV
    * - SF1 flicker through the CDS interval
      - 50 uV
@@ -337,12 +367,12 @@ noise bench, extracted tile and sinks).
      - 4.8 uV
    * - SF2, SEL and sink
      - 200 uV
-     - 100.2 uV
-     - 99.6 uV
+     - 101.5 uV
+     - 100.8 uV
    * - Total, root sum of squares
      - 449 uV
-     - 389.0 uV
-     - 366.5 uV
+     - 389.4 uV
+     - 366.9 uV
 
 The bench's capacitances are larger than the hand budget's because C1 also
 sees the sample switch and the wiring, and C2 its fringe. The follower
@@ -351,22 +381,88 @@ charge-conservation analysis of the read, with the charge frozen on Y and X
 and seen through C2 + Cp, would lower the term on Y by about a third, which
 neither figure takes.
 
+5.1 Figures in electrons and decibels
+
+The conversion gain at FD is q/C_FD, with C_FD the charge that a known
+photodiode charge moves FD by, from the model bench on the extracted tile
+at each corner. At the pixel output it is that times the chain gain of the
+same run. The read noise in electrons is the read-noise row (at 85 C) over
+the pixel-output conversion gain of the same corner, and the dynamic range
+is the linear-swing row, or the amplifier's 200 mV input range, over the
+read noise. The table gives the figures of the readout run of CI on a fresh
+clone. The frame rate is from ``make sequencer_frame`` (1024 rows, every
+setting up to the read's length).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - C_FD (extracted)
+     - 1.56 fF
+     - 1.68 fF
+     - 1.45 fF
+   * - Conversion gain at FD
+     - 102.9 uV/e-
+     - 95.5 uV/e-
+     - 110.6 uV/e-
+   * - Conversion gain at the pixel output
+     - 76.0 uV/e-
+     - 69.8 uV/e-
+     - 80.8 uV/e-
+   * - Read noise at 85 C
+     - 4.83 e- (366.9 uV)
+     - 4.94 e- (344.9 uV)
+     - 4.82 e- (389.4 uV)
+   * - Charge at 200 mV of pixel output
+     - 2630 e-
+     - 2870 e-
+     - 2470 e-
+   * - Linear swing
+     - 3620 e- (275 mV)
+     - 3620 e- (253 mV)
+     - 4820 e- (389 mV)
+   * - Dynamic range at the pixel output
+     - 57.5 dB
+     - 57.3 dB
+     - 60.0 dB
+   * - Dynamic range at the amplifier's 200 mV
+     - 54.7 dB
+     - 55.3 dB
+     - 54.2 dB
+   * - Frame rate, 1024 rows, single read
+     - 243.8 /s
+     -
+     -
+
+The conversion gain is taken at each corner's own temperature, while the
+noise row runs at 85 C, so the electron figures at typical and slow_cold
+carry that difference. The conversion gain is high because FD carries only
+its junctions, SF1's gate and its wiring. Every row of the specification is
+in volts, so a lower conversion gain would cost none of them.
+
 6 Column amplifier
 ==================
 
 The amplifier drives Csh = 1 pF plus Cf (1 - beta) and wiring, about
 1.3 pF, with the S/H in track and a 50 fF next stage. The step response
-below is the settle bench at typical (schematic). The output settles to
-within 0.8 mV of a 0.8 V step in 643 ns.
+below is the settle bench at typical, with the OTA, the network and the S/H
+extracted (the readout run of CI on a fresh clone). The output settles to
+within 0.8 mV of a 0.8 V step in 686 ns.
 
 .. image:: amp_step.png
    :width: 480
 
 The loop gain is taken with the loop broken at the OTA output, by voltage
 and current injection, in the reset phase (beta = 1) and the amplify phase.
-The plot is the amp_loop bench at typical (schematic). The OTA's DC gain is
-71.5 dB, and the unity-gain frequencies are 8.86 MHz in reset and 2.18 MHz in
-amplify, with 97.6 and 98.2 degrees of phase margin.
+The plot is the amp_loop bench at typical in the same run. The loop's DC
+gain is 69.9 dB, and the unity-gain frequencies are 8.16 MHz in reset and
+2.05 MHz in amplify, with 98.2 degrees of phase margin in the worse phase.
+The drawn OTA alone gives 71.3 to 73.9 dB and 9.0 to 10.8 MHz into 1.3 pF
+over the corners (ota configuration, extracted).
 
 .. image:: amp_loop.png
    :width: 480
@@ -384,10 +480,10 @@ the output must stay monotonic. The plot is the swing bench at typical.
 
 The column model gives the transfer curve over 81 levels, from dark to twice
 the charge that moves the column line by 200 mV, on the parameters that the
-model bench extracted at typical (``make model_transfer``). The amplifier
-clips at 0.367 V of FD, where the S/H reaches 1.678 V from a dark level of
-0.658 V. Below the clip the model is linear, and its S/H output spans
-1.02 V within 1%.
+model bench extracted at typical (``make model_transfer``, run after the
+CI run on the same sources). The amplifier clips at 0.393 V of FD, where
+the S/H reaches 1.677 V from a dark level of 0.569 V. Below the clip the
+model is linear, and its S/H output spans 1.11 V within 1%.
 
 .. image:: model_transfer.png
    :width: 480
@@ -473,7 +569,7 @@ At each corner the model bench simulates the pixel, the column line, the
 amplifier and the S/H through the run's netlists to set the parameters, runs
 the model in Icarus and the transistor chain on the same FD step of about
 100 mV, and prints the distance between the two chain gains. The table gives
-the figures (readout configuration, model bench).
+the figures (the readout run of CI on a fresh clone, model bench).
 
 .. list-table::
    :header-rows: 1
@@ -484,25 +580,25 @@ the figures (readout configuration, model bench).
      - slow_cold
      - fast_hot
    * - Model chain gain (V/V)
-     - 0.7359
-     - 0.7291
-     - 0.7327
+     - 0.7380
+     - 0.7309
+     - 0.7303
    * - Transistor chain gain (V/V)
-     - 0.7365
-     - 0.7295
-     - 0.7332
+     - 0.7385
+     - 0.7312
+     - 0.7308
    * - Model error (%), at most 3
-     - 0.087
-     - 0.048
-     - 0.074
+     - 0.063
+     - 0.044
+     - 0.060
    * - A1, KY, A2
-     - 0.8828, 0.9398, 0.8870
-     - 0.8725, 0.9470, 0.8823
-     - 0.8868, 0.9347, 0.8839
+     - 0.8843, 0.9396, 0.8882
+     - 0.8742, 0.9469, 0.8830
+     - 0.8830, 0.9348, 0.8848
    * - AMP_GAIN, SH_GAIN
-     - 3.995, 0.9386
-     - 3.996, 0.9450
-     - 3.994, 0.9310
+     - 3.994, 0.9436
+     - 3.994, 0.9493
+     - 3.993, 0.9369
 
 10 Sequencer
 ============
@@ -512,7 +608,7 @@ model at 8 rows in Icarus and checks itself. It sets 0, 1, 5, 8 and 12 row
 slots of exposure in turn, and runs the first frame after start and two
 overlapped frames at each, with a photocurrent in each row that steps from
 dark to 80% of full scale. The table lists what it checks and how often
-(readout configuration, sequencer bench).
+(the readout run of CI on a fresh clone, sequencer bench).
 
 .. list-table::
    :header-rows: 1
@@ -522,7 +618,7 @@ dark to 80% of full scale. The table lists what it checks and how often
      - Count
      - Failed
    * - Edge order and length of every global step and row read
-     - 1530
+     - 1770
      - 0
    * - Switches that must not be on together, and global edges in row gaps,
        on every tick
@@ -549,8 +645,8 @@ reset was held.
 The sequencer goes through the kit's stock OpenROAD flow for 1024 rows at
 50 MHz on sky130hd, with placement, the clock tree and routing repaired at
 the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and
-a 5% derate. The table gives the result (readout configuration,
-sequencer_flow bench).
+a 5% derate. The table gives the result (the readout run of CI on a fresh
+clone, sequencer_flow bench).
 
 .. list-table::
    :header-rows: 1
@@ -559,15 +655,15 @@ sequencer_flow bench).
    * - Figure
      - Value
    * - Cells, fill and tap cells left out
-     - 1033
+     - 1086
    * - Core area
-     - 20364.5 um2
+     - 20494.7 um2
    * - Routing violations
      - 0
    * - Worst setup slack, both corners
-     - +1.017 ns
+     - +1.087 ns
    * - Worst hold slack, both corners
-     - +0.193 ns
+     - +0.137 ns
 
 11 Verification
 ===============

@@ -170,15 +170,16 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    one beyond the 200 mV of the linear swing at the column line (211 to
    247 mV), and prints the worst residue, each scaled to 20 mV at its own
    FD. With the photodiode pinned both ways (1.14) the figure is missed at
-   every corner, as the table shows (signoff sim, reset_step bench,
-   extracted tile and slice).
+   every corner, as the table shows (the readout run of CI on a fresh
+   clone, reset_step bench, extracted tile and slice; the FD swing column
+   is from a scratch run of the same bench with signoff sim).
 
    =========  ========  =========  ==========  ====================
    Corner     Dark      Half       Full scale  FD swing per charge
    =========  ========  =========  ==========  ====================
-   typical    0.67 mV   0.95 mV    1.36 mV     +0.57%
-   slow_cold  0.84 mV   1.05 mV    1.53 mV     +0.67%
-   fast_hot   0.61 mV   0.54 mV    0.87 mV     +0.46%
+   typical    0.63 mV   0.92 mV    1.32 mV     +0.57%
+   slow_cold  0.83 mV   1.04 mV    1.52 mV     +0.67%
+   fast_hot   0.60 mV   0.52 mV    0.85 mV     +0.46%
    =========  ========  =========  ==========  ====================
 
    The parts were measured on the full-scale pixel. FD's swing for a fixed
@@ -211,7 +212,7 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    at typical with 3 fF) but raises the dark part, because FD's step at the
    transfer, and so TX's charge, grows towards the full 20 mV. A slow TX
    edge returns more of the channel to FD. The row stays in signoff/pending
-   with the best figure, 1.53 mV, from the unchanged front end. Not tried
+   with the best figure, 1.52 mV, from the unchanged front end. Not tried
    yet: a TX high level below VPIX, so that TX stays saturated at FD's
    side during the transfer, and a smaller SF1, whose channel pulls FD down
    by about 0.4 V when DRAIN goes low.

@@ -17,7 +17,8 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
-WHERE = re.compile(r"^(?P<corner>[a-z_]+)(?: temp=(?P<temp>-?\d+))?(?: sample (?P<sample>\d+))?$")
+WHERE = re.compile(r"^(?P<corner>[a-z_]+)(?: temp=(?P<temp>-?\d+))?"
+                   r"(?: sample (?P<sample>\d+)|, (?P<statistic>[a-z0-9/]+) of (?P<count>\d+) samples)?$")
 
 # what each bench simulates in the readout configuration
 NETLISTS = {
@@ -79,9 +80,14 @@ def load_values(path):
             value = float(record["value"])
             if not math.isfinite(value):
                 raise ValueError(f"{path}: {record['row']} is not finite")
+            # A row judged on a statistic gives the band's ends in place of
+            # the samples, keyed by the statistic.
             sample = match.group("sample")
-            values.setdefault(record["row"], []).append(
-                (match.group("corner"), int(sample) if sample else None, value))
+            if match.group("statistic"):
+                sample = f"{match.group('statistic')} of {match.group('count')}"
+            elif sample:
+                sample = int(sample)
+            values.setdefault(record["row"], []).append((match.group("corner"), sample, value))
     return values
 
 
@@ -117,7 +123,13 @@ def table_rows(rows, values):
         corners = row.get("corners", CORNERS)
         by_corner = {corner: [v for c, s, v in found if c == corner and s is None] for corner in CORNERS}
         samples = [v for c, s, v in found if s is not None]
-        if row.get("samples"):
+        statistic = row.get("statistic")
+        if row.get("samples") and statistic:
+            key = f"{statistic} of {row['samples']}"
+            samples = [v for c, s, v in found if s == key]
+            if len(samples) != 2:
+                raise ValueError(f"row {name}: no {key} band")
+        elif row.get("samples"):
             if len(samples) < row["samples"]:
                 raise ValueError(f"row {name}: {len(samples)} samples, {row['samples']} expected")
         else:
@@ -128,7 +140,8 @@ def table_rows(rows, values):
         label = name + (" (stretch)" if row.get("stretch") else "")
         cells.append([label, limit_text(row), row.get("unit", ""),
                       *(spread(by_corner[corner]) for corner in CORNERS),
-                      spread(samples), NETLISTS.get(bench, bench)])
+                      (f"{statistic}: " if statistic else "") + spread(samples),
+                      NETLISTS.get(bench, bench)])
     return cells
 
 

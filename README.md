@@ -10,8 +10,9 @@ follower's threshold. Each column has a cascoded current sink, a gain-of-four
 switched-capacitor amplifier on a folded-cascode OTA and a bottom-plate
 sample-and-hold. A SystemVerilog row sequencer runs the global reset,
 transfer and row-by-row read. Every block is hand-written SPICE on the
-sky130A 1.8 V devices and cap_mim_m3_1. The pixel tile and the column sinks
-are drawn in Magic Tcl from the kit's device generators.
+sky130A 1.8 V devices and cap_mim_m3_1. The pixel tile and every leaf of a
+column's 28 um readout slice (sink with its VREF replica, capacitor network,
+OTA and S/H) are drawn in Magic Tcl from the kit's device generators.
 
 ## 1 Block diagram
 
@@ -31,14 +32,15 @@ The blocks and their files are listed in the table below.
 |---|---|---|
 | Pixel | cells/pixel.sp | PD RST TX DRAIN SAMPLE CALB VCLAMP SEL COL VPIX VSS |
 | 2x2 tile, 14 um pitch | cells/pixel_tile.sp | PD00 PD01 PD10 PD11 RST TX DRAIN SAMPLE CALB VCLAMP SEL0 SEL1 COL0 COL1 VPIX VSS |
-| Column sinks and VREF replica | cells/column_sinks.sp | COL0 COL1 VREF VCLAMP IBIAS VPIX VSS |
+| Column sink, bias and VREF replica | cells/column_sinks.sp | COL VREF VCLAMP IBIAS VPIX VSS |
 | Folded-cascode OTA | cells/ota.sp | INP INN OUT IBIAS VDDA VSS |
-| Column amplifier, gain 4 | cells/column_amp.sp | COL VREF VCM AZ AMP OUT IBIAS VDDA VSS |
+| Amplifier capacitor network and switches | cells/column_amp_network.sp | COL VREF AZ INCOL INREF OUT INN VDDA VSS |
+| Column amplifier, gain 4 (network and OTA) | cells/column_amp.sp | COL VREF VCM AZ INCOL INREF OUT IBIAS VDDA VSS |
 | Inverting bottom-plate sample-and-hold | cells/column_sh.sp | IN OUT VCMSH VRH SHT SHB SHH VDDA VSS |
-| Row sequencer | logic/row_sequencer.sv | clk rst_n start integration[15:0], rst tx drain_low sample calb row sel_en az amp sht shb shh done |
+| Row sequencer | logic/row_sequencer.sv | clk rst_n start integration[15:0], rst tx drain_low sample calb row sel_en az incol inref sht shb shh done |
 | Row decoder | logic/row_decoder.sv | row sel_en, sel |
 | Column model | model/readout_column.sv and one file per block | the control lines, light per row, col aout shout |
-| Photodiode bench model | benches/models/ppd.sp | PD VSS |
+| Photodiode bench model | benches/models/ppd.sp | PD TX VSS |
 
 The [datasheet](doc/datasheet.rst) gives the pins, the timing, every figure
 at every corner and mismatch sample, the noise budget, the curves, the
@@ -46,10 +48,12 @@ layouts, the model's agreement and the sequencer's timing and area.
 
 ## 2 Results
 
-Every figure below comes from `signoff run signoff/readout.toml`
-(configuration readout, kind models). The pixel tile and the column sinks are
-simulated from their extracted layouts, and the OTA, the column amplifier and
-the S/H from their schematics with junction areas and estimated wire loads.
+Every figure below comes from the CI run of `.ci/run` on a fresh clone, of
+`signoff run signoff/readout.toml` (configuration readout, kind models). The
+pixel tile and every leaf of the column slice (column_sinks,
+column_amp_network, ota, column_sh) are simulated from their extracted
+layouts. Only the kit's standard cells that drive the control lines stay
+schematic, which is why signoff prints some rows as met on the schematic.
 The corners are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -20 C,
 passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows stated at
 85 C run at 85 C at every corner. The read noise is an estimate from .noise
@@ -58,68 +62,99 @@ the worst figure's distance to its limit, as a share of the limit.
 
 | Row | Bench | Limit | typical | slow_cold | fast_hot | Margin |
 |---|---|---|---|---|---|---|
-| chain_gain (V/V) | gain | at least 0.50 | 0.737 | 0.730 | 0.733 | 46% |
-| reset_rejection (mV) | reset_step | at most 0.6 | 0.580 | 0.478 | 0.233 | 3% |
-| supply_ripple (mV rms) | ripple | at most 2.0 | 0.727 | 0.899 | 0.730 | 55% |
-| linear_swing (mV) | swing | at least 200 | 287 | 261 | 306 | 30% |
-| read_noise at 85 C (uV rms) | noise | at most 550 | 366.5 | 344.5 | 389.0 | 29% |
-| amp_settling (ns) | settle | at most 1000 | 643 | 695 | 613 | 30% |
-| amp_phase_margin (deg) | amp_loop | at least 60 | 97.6 | 102.7 | 91.6 | 53% |
-| column_power (uW) | frame | at most 180 | 62.8 | | | 65% |
-| frame_typical (V/V) | frame | 2.0 to 4.0 | 2.739 | | | 32% |
-| frame (V/V) | frame | 2.0 to 4.0 | 2.739 | 2.737 | 2.605 | 30% |
-| frame_mismatch, 8 samples (V/V) | frame | 2.0 to 4.0 | 2.714 to 2.742 | | | 31% |
-| model_agreement (%) | model | at most 3 | 0.087 | 0.048 | 0.074 | 97% |
+| chain_gain (V/V) | gain | at least 0.50 | 0.738 | 0.731 | 0.731 | 46% |
+| reset_rejection (mV) | reset_step | at most 0.6 | 1.322 | 1.518 | 0.853 | missed, pending |
+| supply_ripple (mV rms) | ripple | at most 2.0 | 0.705 | 0.938 | 0.716 | 53% |
+| linear_swing (mV) | swing | at least 200 | 275 | 253 | 389 | 26% |
+| read_noise at 85 C (uV rms) | noise | at most 550 | 366.9 | 344.9 | 389.4 | 29% |
+| amp_settling (ns) | settle | at most 1000 | 686 | 749 | 646 | 25% |
+| amp_phase_margin (deg) | amp_loop | at least 60 | 98.2 | 102.8 | 92.7 | 55% |
+| column_power (uW) | frame | at most 180 | 69.1 | | | 62% |
+| frame_typical (V/V) | frame | 2.0 to 4.0 | 2.757 | | | 31% |
+| frame (V/V) | frame | 2.0 to 4.0 | 2.757 | 2.751 | 2.700 | 31% |
+| frame_mismatch, 8 samples (V/V) | frame | 2.0 to 4.0 | 2.724 to 2.761 | | | 31% |
+| model_agreement (%) | model | at most 3 | 0.063 | 0.044 | 0.060 | 98% |
 | sequencer_bench, failed checks | sequencer | 0 | 0 | | | met |
 | sequencer_reset, unknown outputs | sequencer | 0 | 0 | | | met |
 | sequencer_routed, violations | sequencer_flow | 0 | 0 | | | met |
-| sequencer_setup (ns) | sequencer_flow | at least 0 | +1.017 | | | met |
-| sequencer_hold (ns) | sequencer_flow | at least 0 | +0.193 | | | met |
-| model_chain_gain, own (V/V) | model | at least 0.50 | 0.736 | 0.729 | 0.733 | 46% |
+| sequencer_setup (ns) | sequencer_flow | at least 0 | +1.087 | | | met |
+| sequencer_hold (ns) | sequencer_flow | at least 0 | +0.137 | | | met |
+| model_chain_gain, own (V/V) | model | at least 0.50 | 0.738 | 0.731 | 0.730 | 46% |
 | exposure_first_frame, own (us) | sequencer | at most 4.0 | 2.88 | | | 28% |
 | exposure_overlapped, own (us) | sequencer | at most 4.0 | 2.88 | | | 28% |
-| dark_level, own (V) | frame | 0.25 to 1.41 | 1.179 to 1.203 | 1.163 to 1.184 | 1.172 to 1.203 | 15% |
-| dark_level_mismatch, own (V) | frame | 0.25 to 1.41 | 1.113 to 1.274 | | | 10% |
-| full_scale_level, own (V) | frame | 0.25 to 1.41 | 0.380 to 0.403 | 0.364 to 0.385 | 0.371 to 0.402 | 45% |
-| full_scale_level_mismatch, own (V) | frame | 0.25 to 1.41 | 0.313 to 0.475 | | | 25% |
-| dark_pedestal, own (mV) | frame | -10 to +10 | -3.7 to +3.0 | -9.4 to -3.1 | -5.2 to +3.8 | 6% |
-| sh_linearity, own (mV) | sh_linearity | at most 0.3 | 0.0031 | 0.0032 | 0.0029 | 99% |
-| read_noise_stretch (uV rms) | noise | at most 400 | 366.5 | 344.5 | 389.0 | met (stretch) |
-| droop at 85 C (mV) | droop | at most 1.0 | 14.1 | 11.8 | 16.4 | missed (stretch) |
+| dark_level, own (V) | frame | 0.25 to 1.41 | 1.228 to 1.252 | 1.240 to 1.260 | 1.225 to 1.254 | 11% |
+| dark_level_mismatch, own, 16 samples, 3 sigma (V) | frame | 0.25 to 1.41 | 1.094 to 1.375 | | | 2% |
+| full_scale_level, own (V) | frame | 0.25 to 1.41 | 0.428 to 0.452 | 0.440 to 0.460 | 0.425 to 0.454 | 70% |
+| full_scale_level_mismatch, own, 16 samples, 3 sigma (V) | frame | 0.25 to 1.41 | 0.294 to 0.575 | | | 18% |
+| dark_pedestal, own (mV) | frame | -10 to +10 | -4.2 to +2.7 | -1.6 to +4.2 | -4.1 to +4.4 | 56% |
+| dark_pedestal_exposure, own, 0, 1 and 2 slots (mV) | pedestal | -10 to +10 | -1.6 to +3.4 | +1.0 to +4.4 | -1.3 to +2.8 | 56% |
+| amp_linearity, own (mV) | amp_linearity | at most 0.4 | 0.015 | 0.035 | 0.032 | 91% |
+| sh_linearity, own (mV) | sh_linearity | at most 0.3 | 0.0030 | 0.0032 | 0.0027 | 99% |
+| read_noise_stretch (uV rms) | noise | at most 400 | 366.9 | 344.9 | 389.4 | met (stretch) |
+| droop at 85 C (mV) | droop | at most 1.0 | 13.0 | 10.8 | 15.3 | missed (stretch) |
 
 The model, sequencer and flow figures are from the column model, the RTL
-with the model in Icarus, and the routed sequencer at 1024 rows (1033 cells,
-20364.5 um2 core, timed at the ss 100 C and ff -40 C Liberty corners with a
-5% derate). The frame bench runs the sequencer at two row slots of exposure.
+with the model in Icarus, and the routed sequencer at 1024 rows (1086 cells,
+20494.7 um2 core, timed at the ss 100 C and ff -40 C Liberty corners with a
+5% derate). The frame bench runs the sequencer at two row slots of exposure,
+with one column slice per column. The pedestal bench runs the release, the
+global phase and two reads at the shortest exposure (2.88 us) and at one and
+two slots. The 4.5 sigma mismatch levels, the figures in electrons and
+decibels and the noise budget are in the datasheet.
 
-The drawn blocks have their own configurations, signoff/pixel_tile.toml and
-signoff/column_sinks.toml (kind analog). Both pass DRC in KLayout's deck and
-Magic's full rules and match LVS, and their own rows are met on the extracted
-netlist at the three corners, as the next table shows.
+A sensor designer compares the figures in the next table, from the same run
+(model bench for C_FD and the chain gain, noise and swing benches) and from
+`make sequencer_frame` for the frame rate. The read noise in electrons is
+the 85 C noise over the corner's conversion gain.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Conversion gain at the pixel output (uV/e-) | 76.0 | 69.8 | 80.8 |
+| Read noise at 85 C (e-) | 4.83 | 4.94 | 4.82 |
+| Charge at 200 mV of pixel output (e-) | 2630 | 2870 | 2470 |
+| Dynamic range at the pixel output (dB) | 57.5 | 57.3 | 60.0 |
+| Dynamic range at the amplifier's 200 mV (dB) | 54.7 | 55.3 | 54.2 |
+| Frame rate, 1024 rows (frames/s) | 243.8 | | |
+
+Every drawn block has its own configuration (kind analog), with DRC in
+KLayout's deck and Magic's full rules, LVS, and its own row on the extracted
+netlist at the three corners, as the next table shows. Each ends SIGNOFF
+PASS in the same CI run.
 
 | Row | Configuration | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | column_dark, column level with the clamp closed (V) | pixel_tile | at least 0.55 | 0.650 | 0.601 | 0.700 |
 | sink_headroom, sink current at 0.30 V (uA) | column_sinks | at least 4.75 | 4.837 | 4.844 | 4.810 |
+| ota_dc_gain, open loop into 1.3 pF (dB) | ota | at least 68.4 | 72.6 | 73.9 | 71.3 |
+| ota_ugf, into 1.3 pF (MHz) | ota | at least 8.4 | 9.91 | 10.76 | 9.01 |
+| gain_ratio, Cs/Cf from a charge measurement | column_amp_network | 3.98 to 4.02 | 3.999 | 3.999 | 3.999 |
+| sh_linearity, S/H alone (mV) | column_sh | at most 0.3 | 0.0031 | 0.0033 | 0.0026 |
 
-The tile is 28 x 28 um (784 um2) and the sinks 28.8 x 14.3 um (411 um2).
-Their layouts are in doc/layout_pixel_tile.png and doc/layout_column_sinks.png,
-and a typical frame is in doc/frame_typical.png (readout, frame bench,
-typical). The design failures met, the dark pedestal's parts, the droop
-attempts and the crossing table are in the design notes, and the review
-findings with their covering runs in the design review, both under doc/.
+The tile is 28.0 x 28.0 um. A column's slice is 28.0 um wide and 180.7 um
+tall (5059 um2): column_sinks 23.2 x 13.5 um, column_amp_network 28.0 x
+79.7 um, ota 27.4 x 54.2 um and column_sh 28.0 x 33.4 um, stacked from the
+array edge. Their layouts are in doc/layout_*.png, and a typical frame is in
+doc/frame_typical.png (the same run, frame bench, typical). The design
+failures met, the reset-rejection and droop attempts and the crossing table
+are in the design notes, and the review findings with their covering runs in
+the design review, both under doc/.
 
-The droop stretch row is missed after three recorded attempts (best 13.7 mV),
-because the junction leakage of Y and X at 85 C is 20 to 30 times what 1 mV
-in 5 ms allows. The S/H bench also runs the old sequence that closes SHB again
-for the hold, and that sequence stays inside the 0.3 mV bound (0.07 to
-0.17 mV), so the bench does not show it failing. Both are written up in the
-design notes.
+Four items stand in signoff/pending, which CI prints:
 
-At one row slot of exposure the frame bench's dark pedestal at fast_hot
-reads +5.7 to +14.7 mV, outside its 10 mV row, and its cause is not found
-yet. It stands in signoff/pending as a listed miss, with the droop stretch
-row and the S/H case above.
+- reset_rejection is missed. With a full-scale pixel in the bench and the
+  photodiode model pinned in both directions, a 20 mV reset step moves the
+  output by up to 1.52 mV (slow_cold). Three recorded front end changes did
+  not meet 0.6 mV (design notes, 1.13), so the row stays pending with its
+  best figure.
+- The droop stretch row is missed after three recorded attempts (best
+  13.7 mV), because the junction leakage of Y and X at 85 C is 20 to 30
+  times what 1 mV in 5 ms allows.
+- The S/H bench also runs the old sequence that closes SHB again for the
+  hold, and that sequence stays inside the 0.3 mV bound (0.07 to 0.17 mV),
+  so the bench does not show it failing. It is a listed miss.
+- PD is still drawn with the generator's diffusion contact, because signoff's
+  LVS cannot read a port label on bare diffusion. That is a tool row, and
+  the mcon and the metal1 pad are gone.
 
 ## 3 Use
 
@@ -128,13 +163,14 @@ The make targets below serve a fresh machine, from the repository root.
 ```
 make                 # whole chain at typical, writes doc/frame_typical.png
 make test            # unit tests, signoff run on every configuration, datasheet scripts, pending list
-make layout          # pixel_tile and column_sinks GDS under build/layout/
+make layout          # the pixel tile and the slice's leaves as GDS under build/layout/
 make layout_png      # the layout pictures in doc/
 make sequencer       # sequencer testbench and reset test at 8 rows
 make sequencer_frame # the same at 1024 rows, a whole frame's timing, outside CI
 make model_transfer  # the column model's transfer curve over 81 levels, outside CI
 make plots           # datasheet curves in doc/ from the last sign-off run
 make characteristics # the datasheet's characteristics table from the last sign-off run
+make tails           # 4.5 sigma mismatch levels from the last sign-off run
 make crossings       # shortest bench of each block at the crossings, outside CI
 make power_up        # supply ramps in all six orders, outside CI
 ```
