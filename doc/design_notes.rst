@@ -407,26 +407,29 @@ tile. The row is a stretch row, printed as missed.
 ``make crossings`` runs each block's shortest bench once at slow_cold, at
 fast_hot with both supplies at 1.71 V, with ss transistors against low
 passives (1.71 V, -20 C) and with ff transistors against high passives
-(1.89 V, 85 C). The tile and the sinks are extracted. Every row limit is
-met at every crossing, and the table gives the figures of the last run.
+(1.89 V, 85 C). The tile and every leaf of the column slice are extracted.
+Every row limit is met at every crossing, and the table gives the figures
+of the last run, made after the column slice was drawn and the photodiode
+model pinned both ways.
 
 =====================  ==========  ============  ============  ============  ========
 Figure                 slow_cold   fast_hot at   ss, low       ff, high      Limit
                                    1.71 V        passives      passives
 =====================  ==========  ============  ============  ============  ========
-chain_gain, V/V        0.7295      0.7212        0.7218        0.7420        >= 0.50
-settle_ns              695.2       618.4         551.6         773.8         <= 1000
-phase_margin_deg       102.7       93.3          97.5          96.5          >= 60
-sh linearity, mV       0.0032      0.0031        0.0040        0.0024        <= 0.3
+chain_gain, V/V        0.7313      0.7163        0.7238        0.7399        >= 0.50
+settle_ns              748.9       650.3         594.4         815.3         <= 1000
+phase_margin_deg       102.8       93.9          98.6          97.0          >= 60
+sh linearity, mV       0.0032      0.0028        0.0039        0.0021        <= 0.3
 sink at 0.30 V, uA     4.844       4.810         4.844         4.810         >= 4.75
 =====================  ==========  ============  ============  ============  ========
 
 ``make power_up`` ramps VPIX, VDDA and VCLAMP from 0 V in 10 us each, in
-all six orders, on the tile, the sinks, one amplifier and one S/H. The
+all six orders, on the tile, two sinks, one amplifier and one S/H. The
 figure is the largest forward current of any of the 56 pixel junctions,
 read from the kit devices' ibd and ibs (gmin included). It is 0.013 pA at
 typical and 0.27 pA at fast_hot, in the clamp drain, and no pixel node
-falls below ground. With the clamp well on VPIX (a scratch copy) the same
+falls below ground. The last run, with one column slice per column and the
+drawn leaves, gave the same two figures. With the clamp well on VPIX (a scratch copy) the same
 bench showed 496 uA per clamp junction, which is finding D7.
 
 8 Layout
