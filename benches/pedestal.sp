@@ -12,9 +12,9 @@ pedestal - dark pedestal at exposures of 0, 1 and 2 row slots
 
 .param t_exp=2.88u edge=2n q_lit=0.20f
 .param t_rel={1.04u} t_g={t_rel + t_exp - 2.84u} t_row0={t_g + 4.54u}
-.csparam t_az0={1.04u + t_exp - 2.84u + 4.54u + 2.06u}
-.csparam t_az1={1.04u + t_exp - 2.84u + 4.54u + 6.06u}
-.csparam t_stop={1.04u + t_exp - 2.84u + 4.54u + 6.2u}
+.csparam t_az0={t_row0 + 2.06u}
+.csparam t_az1={t_row0 + 6.06u}
+.csparam t_stop={t_row0 + 6.2u}
 
 * ---------------------------------------------------------------- supplies
 Vpix    vpix_s  0 {vpix}
