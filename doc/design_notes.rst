@@ -232,6 +232,14 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    through 1 kohm and 2 pF of array line, a 2 ns edge, where the bare kit
    buffer had given 0.1 ns and a dark pedestal of +45 to +50 mV.
 
+1.15 Swing levels scattered by the solver
+   With the pinned photodiode model the swing bench's levels for equal
+   charge steps alternated between 22.5 and 24.9 mV, and the linear swing
+   at typical fell from 275 to 211 mV (readout run, swing bench). The
+   scatter was the solver's, since the same steps read 23.3 to 23.7 mV
+   with reltol = 1e-5 and vntol = 1e-8. The bench now runs at those
+   tolerances, as reset_step does.
+
 2 Column amplifier and OTA
 ==========================
 
@@ -267,6 +275,16 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    at 0.8 V. It scales every column alike and does not enter the settling
    row, which is judged against the final value. The ota row holds the DC
    gain at 68.4 dB or more, a 0.2% gain error.
+
+2.8 Full-scale level under mismatch below the floor
+   Judged at three standard deviations over 16 samples, pixel 00's
+   full-scale level at the amplifier reached 0.244 V, below the 0.25 V
+   floor, while its dark level reached only 1.326 V against 1.41 V (readout
+   run, frame bench, VCM = 1.20 V). The spread is 47 mV, mostly SF2 against
+   its replica, and the window of 1.16 V holds the 0.8 V signal and six
+   standard deviations with about 80 mV to spare. VCM was raised to 1.25 V,
+   which centres that spare, and the two levels now read 1.094 to 1.375 V
+   and 0.294 to 0.575 V.
 
 3 Sample-and-hold
 =================
