@@ -8,13 +8,11 @@
 module row_sequencer #(
     parameter int ROWS             = 2,
     parameter int T_PD_RESET       = 50,
-    parameter int T_PD_RELEASE     = 3,
+    parameter int T_PD_RELEASE     = 2,
     parameter int T_FD_RESET       = 25,
     parameter int T_PRECHARGE      = 10,
     parameter int T_RESET_SAMPLE   = 100,
-    parameter int T_TRANSFER_SETUP = 5,
     parameter int T_TRANSFER       = 25,
-    parameter int T_TRANSFER_HOLD  = 5,
     parameter int T_SIGNAL_SAMPLE  = 52,
     parameter int T_ROW            = 200,
     parameter int T_AUTOZERO       = 100,
@@ -49,11 +47,18 @@ module row_sequencer #(
     localparam int SAMPLE_ON     = T_FD_RESET + 1;
     localparam int PRECHARGE_END = SAMPLE_ON + T_PRECHARGE;
     localparam int CLAMP_OFF     = PRECHARGE_END + T_RESET_SAMPLE;
-    localparam int TRANSFER_ON   = CLAMP_OFF + 1;
-    localparam int TX_ON         = TRANSFER_ON + T_TRANSFER_SETUP;
+
+    // X is precharged again while FD still sits at its reset level, because
+    // SF1 can pull X down to the low DRAIN only while FD is above its
+    // threshold. SAMPLE then isolates X before DRAIN returns high, and TX
+    // pulses with SF1's source floating.
+    localparam int PRECHARGE_ON  = CLAMP_OFF + 1;
+    localparam int ISOLATE       = PRECHARGE_ON + T_PRECHARGE;
+    localparam int DRAIN_HIGH    = ISOLATE + 1;
+    localparam int TX_ON         = DRAIN_HIGH + 1;
     localparam int TX_OFF        = TX_ON + T_TRANSFER;
-    localparam int TRANSFER_OFF  = TX_OFF + T_TRANSFER_HOLD;
-    localparam int SAMPLE_OFF    = TRANSFER_OFF + T_SIGNAL_SAMPLE;
+    localparam int SIGNAL_ON     = TX_OFF + 1;
+    localparam int SAMPLE_OFF    = SIGNAL_ON + T_SIGNAL_SAMPLE;
     localparam int GLOBAL_TICKS  = SAMPLE_OFF + T_ROW_GAP;
 
     // row slot, ticks from the slot start
@@ -74,10 +79,10 @@ module row_sequencer #(
     localparam int SHT_OFF       = SHH_ON - 1;
     localparam int SHB_OFF       = SHT_OFF - 1;
 
-    // TX falls two ticks after the release starts and the open count starts
-    // one tick later, so a global phase entered when the count runs out puts
-    // TX's transfer edge exactly one exposure after the release edge.
-    localparam int EXPOSURE_LEAD = TX_ON + 2;
+    // TX falls on the tick the open count starts, so a global phase entered
+    // when the count runs out puts TX's transfer edge exactly one exposure
+    // after its release edge.
+    localparam int EXPOSURE_LEAD = TX_ON + 1;
 
     localparam int TICK_MAX      = (GLOBAL_TICKS > T_ROW) ? GLOBAL_TICKS : T_ROW;
     localparam int TICK_BITS     = $clog2(TICK_MAX + 1);
@@ -191,9 +196,10 @@ module row_sequencer #(
                 end
             end
 
-            // RST falls, DRAIN goes low, TX falls, DRAIN returns high. The
-            // TX channel charge left on PD is then the same as at the
-            // transfer, so FD keeps its charge between the two samples.
+            // RST falls and TX follows T_PD_RELEASE ticks later with DRAIN
+            // high and SAMPLE low, as at the transfer. The TX channel charge
+            // left on PD is then the same at both, so FD keeps its charge
+            // between the two samples.
             SHUTTER_RELEASE: begin
                 count_next = count + 1'b1;
                 if (int'(count) + 1 >= T_PD_RELEASE) begin
@@ -244,15 +250,13 @@ module row_sequencer #(
         return value >= first && value < last;
     endfunction
 
-    logic global_next, read_next, shutter_reset_next;
-    logic release_tx_next, release_drain_next;
+    logic global_next, read_next, shutter_reset_next, release_tx_next;
     int   at;
 
     assign global_next        = phase_next == GLOBAL;
     assign read_next          = phase_next == READ;
     assign shutter_reset_next = shutter_next == SHUTTER_RESET;
-    assign release_tx_next    = shutter_next == SHUTTER_RELEASE && int'(count_next) < T_PD_RELEASE - 1;
-    assign release_drain_next = shutter_next == SHUTTER_RELEASE && int'(count_next) >= 1;
+    assign release_tx_next    = shutter_next == SHUTTER_RELEASE;
     assign at                 = int'(tick_next);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -275,10 +279,10 @@ module row_sequencer #(
             rst       <= shutter_reset_next || (global_next && at < T_FD_RESET);
             tx        <= shutter_reset_next || release_tx_next ||
                          (global_next && in_window(at, TX_ON, TX_OFF));
-            drain_low <= release_drain_next ||
-                         (global_next && (in_window(at, SAMPLE_ON, PRECHARGE_END) ||
-                                          in_window(at, TRANSFER_ON, TRANSFER_OFF)));
-            sample    <= global_next && in_window(at, SAMPLE_ON, SAMPLE_OFF);
+            drain_low <= global_next && (in_window(at, SAMPLE_ON, PRECHARGE_END) ||
+                                         in_window(at, PRECHARGE_ON, DRAIN_HIGH));
+            sample    <= global_next && (in_window(at, SAMPLE_ON, ISOLATE) ||
+                                         in_window(at, SIGNAL_ON, SAMPLE_OFF));
             calb      <= !(global_next && in_window(at, SAMPLE_ON, CLAMP_OFF));
             row       <= row_next;
             sel_en    <= read_next && in_window(at, SEL_ON, SEL_OFF);

@@ -20,9 +20,12 @@ module sequencer_tb #(
     localparam int  RESET_SAMPLE  = 100;
     localparam int  TRANSFER      = 25;
     localparam int  SIGNAL_SAMPLE = 52;
+    localparam int  GLOBAL        = 230;
+    localparam int  ROW_GAP       = 3;
     localparam int  AUTOZERO      = 100;
     localparam int  PD_RESET      = 50;
-    localparam int  MIN_EXPOSURE  = 144;
+    localparam int  PD_RELEASE    = 2;
+    localparam int  MIN_EXPOSURE  = 150;
 
     // settings run in turn: zero, short, long, the whole read, longer than it
     localparam int SETTINGS = 5;
@@ -102,7 +105,7 @@ module sequencer_tb #(
     logic [12:0] bus, last_bus;
     logic [ROWS-1:0] last_sel;
 
-    localparam int RST = 0, TX = 1, DRAIN = 2, SAMPLE = 3, CALB = 4, AZ = 5,
+    localparam int RST = 0, TX = 1, DRAIN_LOW = 2, SAMPLE = 3, CALB = 4, AZ = 5,
                    INCOL = 6, INREF = 7, SHT = 8, SHB = 9, SHH = 10, SEL = 11, DONE = 12;
 
     function automatic logic rose(input int bit_index);
@@ -119,11 +122,12 @@ module sequencer_tb #(
 
     // global phase
     int fd_reset_on = -1, sample_on = -1, precharge_off = -1, clamp_off = -1;
-    int transfer_drain = -1, transfer_tx_on = -1, transfer_tx_off = -1, transfer_drain_off = -1;
+    int precharge_on = -1, isolate = -1, drain_high = -1;
+    int transfer_tx_on = -1, transfer_tx_off = -1, signal_on = -1;
 
     // photodiode reset
-    int pd_on = -1, pd_rst_off = -1, pd_drain_on = -1, pd_tx_off = -1, pd_drain_off = -1;
-    logic pd_reset = 1'b0;
+    int pd_on = -1, pd_rst_off = -1, pd_tx_off = -1;
+    logic pd_reset = 1'b0, pd_drain_low = 1'b0;
     int exposure_start = -1;
 
     // row read, ticks of the first edge of each kind in the slot
@@ -163,7 +167,9 @@ module sequencer_tb #(
         if (sample && sel != '0)              fail("pixel sampling during a row read");
         if (!calb && sel != '0)               fail("clamp closed during a row read");
         if (rst && sample)                    fail("RST high while SF1 samples");
-        if (tx && sample && !drain_low)       fail("transfer without precharge");
+        if (tx && sample)                     fail("TX high with SAMPLE closed");
+        if (tx && drain_low)                  fail("TX high with DRAIN low");
+        if (drain_low && fd_reset_on < 0)     fail("DRAIN low outside the global phase");
         if (!calb && !sample)                 fail("clamp closed outside the reset sample");
         if ((az || incol || inref || sht || shb) && sel == '0)
                                               fail("column switch active with no row selected");
@@ -180,26 +186,24 @@ module sequencer_tb #(
         // photodiode reset: RST and TX rise together outside the samples
         if (rose(RST) && rose(TX)) begin
             pd_reset = 1'b1;
+            pd_drain_low = 1'b0;
             pd_on = now;
-            pd_rst_off = -1; pd_drain_on = -1; pd_tx_off = -1; pd_drain_off = -1;
+            pd_rst_off = -1; pd_tx_off = -1;
         end
         if (pd_reset) begin
+            if (drain_low)                           pd_drain_low = 1'b1;
             if (fell(RST))                           pd_rst_off = now;
-            if (pd_rst_off >= 0 && rose(DRAIN) && pd_drain_on < 0)
-                                                     pd_drain_on = now;
             if (fell(TX)) begin
                 pd_tx_off = now;
                 exposure_start = now;
-            end
-            if (pd_tx_off >= 0 && fell(DRAIN)) begin
-                pd_drain_off = now;
                 pd_reset = 1'b0;
                 order_checks++;
                 if (pd_rst_off - pd_on < PD_RESET)
                     fail($sformatf("photodiode reset lasts %0d ticks", pd_rst_off - pd_on));
-                expect_order("release: RST falls before DRAIN goes low", pd_rst_off, pd_drain_on);
-                expect_order("release: DRAIN low before TX falls", pd_drain_on, pd_tx_off);
-                expect_order("release: TX falls before DRAIN returns", pd_tx_off, pd_drain_off);
+                expect_ticks("release: RST falls, then TX", pd_rst_off, pd_tx_off, PD_RELEASE);
+                order_checks++;
+                if (pd_drain_low)
+                    fail("DRAIN low during the photodiode reset or its release");
             end
         end
 
@@ -218,15 +222,17 @@ module sequencer_tb #(
         end
         if (fell(RST) && fd_reset_on >= 0 && !pd_reset && sample_on < 0 && !tx)
             expect_ticks("FD reset", fd_reset_on, now, FD_RESET);
-        if (rose(SAMPLE)) begin
+
+        // reset sample, then a second precharge with FD at its reset level
+        if (rose(SAMPLE) && sample_on < 0) begin
             sample_on = now;
             order_checks++;
             if (calb || !drain_low || rst)
                 fail("reset sample must start with CALB low, DRAIN low and RST low");
             expect_order("FD reset before the reset sample", fd_reset_on, now);
         end
-        if (sample && sample_on >= 0) begin
-            if (fell(DRAIN) && precharge_off < 0 && clamp_off < 0) begin
+        if (sample && sample_on >= 0 && isolate < 0) begin
+            if (fell(DRAIN_LOW) && precharge_off < 0 && clamp_off < 0) begin
                 precharge_off = now;
                 expect_ticks("precharge", sample_on, now, PRECHARGE);
             end
@@ -234,34 +240,59 @@ module sequencer_tb #(
                 clamp_off = now;
                 expect_ticks("reset sample t1", precharge_off, now, RESET_SAMPLE);
             end
-            if (rose(DRAIN) && clamp_off >= 0)  transfer_drain = now;
-            if (rose(TX)) begin
-                transfer_tx_on = now;
-                expect_order("clamp opens before the transfer precharge", clamp_off, transfer_drain);
-                expect_order("transfer: DRAIN low before TX rises", transfer_drain, now);
-                check_exposure();
-            end
-            if (fell(TX) && transfer_tx_on >= 0) begin
-                transfer_tx_off = now;
-                expect_ticks("transfer TX", transfer_tx_on, now, TRANSFER);
-            end
-            if (fell(DRAIN) && transfer_tx_off >= 0) begin
-                transfer_drain_off = now;
-                expect_order("transfer: TX falls before DRAIN returns", transfer_tx_off, now);
+            if (rose(DRAIN_LOW) && clamp_off >= 0 && precharge_on < 0) begin
+                precharge_on = now;
+                expect_order("clamp opens before the second precharge", clamp_off, now);
             end
         end
-        if (fell(SAMPLE)) begin
-            expect_ticks("signal sample t2", transfer_drain_off, now, SIGNAL_SAMPLE);
+
+        // isolate: SAMPLE opens while DRAIN is still low
+        if (fell(SAMPLE) && sample_on >= 0 && isolate < 0) begin
+            isolate = now;
+            expect_ticks("second precharge with SAMPLE closed", precharge_on, now, PRECHARGE);
+            order_checks++;
+            if (!drain_low)
+                fail("SAMPLE opens after DRAIN has returned high");
+        end
+        if (fell(DRAIN_LOW) && isolate >= 0 && drain_high < 0) begin
+            drain_high = now;
+            expect_order("isolate: SAMPLE opens before DRAIN returns high", isolate, now);
+        end
+
+        // transfer with DRAIN high and X isolated, then the signal sample
+        if (rose(TX) && !rst && isolate >= 0 && transfer_tx_on < 0) begin
+            transfer_tx_on = now;
+            expect_order("transfer: DRAIN high before TX rises", drain_high, now);
+            check_exposure();
+        end
+        if (tx && isolate >= 0) begin
+            order_checks++;
+            if (drain_low || sample)
+                fail("transfer: DRAIN low or SAMPLE closed while TX is high");
+        end
+        if (fell(TX) && transfer_tx_on >= 0 && transfer_tx_off < 0) begin
+            transfer_tx_off = now;
+            expect_ticks("transfer TX", transfer_tx_on, now, TRANSFER);
+        end
+        if (rose(SAMPLE) && isolate >= 0) begin
+            signal_on = now;
+            expect_ticks("signal sample: SAMPLE closes after TX falls", transfer_tx_off, now, 1);
+        end
+        if (fell(SAMPLE) && signal_on >= 0) begin
+            expect_ticks("signal sample t2", signal_on, now, SIGNAL_SAMPLE);
             sample_on = -1; precharge_off = -1; clamp_off = -1;
-            transfer_drain = -1; transfer_tx_on = -1; transfer_tx_off = -1; transfer_drain_off = -1;
-            fd_reset_on = -1;
+            precharge_on = -1; isolate = -1; drain_high = -1;
+            transfer_tx_on = -1; transfer_tx_off = -1; signal_on = -1;
         end
 
         // row read
         if (rose(SEL)) begin
             sel_on = now;
-            if (rows_read == 0)
+            if (rows_read == 0) begin
                 read_start = now;
+                expect_ticks("global phase to the first SEL", fd_reset_on, now, GLOBAL + ROW_GAP);
+                fd_reset_on = -1;
+            end
             az_on = -1; az_off = -1; incol_on = -1; incol_off = -1; inref_on = -1; inref_off = -1;
             shh_off = -1; sht_on = -1; shb_on = -1; shb_off = -1; sht_off = -1; shh_on = -1;
             selected = -1;
@@ -341,6 +372,12 @@ module sequencer_tb #(
             if (frame_exposure - expected >= T_ROW || expected - frame_exposure >= T_ROW)
                 fail($sformatf("setting %0d: exposure %0d ticks, %0d set (frame %0d)",
                                settings[setting], frame_exposure, expected, frame));
+
+            // exact to the tick, except that no exposure is shorter than the global lead
+            exposure_checks++;
+            if (frame_exposure != ((expected > MIN_EXPOSURE) ? expected : MIN_EXPOSURE))
+                fail($sformatf("setting %0d: exposure %0d ticks, not exactly the setting (frame %0d)",
+                               settings[setting], frame_exposure, frame));
             $display("exposure setting %0d frame %0d: %0d ticks, %0d set",
                      settings[setting], frame, frame_exposure, expected);
         end

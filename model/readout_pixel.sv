@@ -22,7 +22,7 @@ module readout_pixel #(
 );
 
     real     vclamp, fd_reset, fd_min, c_fd, q_full, a1, x_dark, x_low, ky, pedestal;
-    real     current, x_release, y_release;
+    real     current, follower, x_release, y_release;
     realtime since;
     logic    was_emptied, was_transferring, released;
 
@@ -101,15 +101,15 @@ module readout_pixel #(
         else if (tx)
             transfer();
 
-        // SF1 onto X, never below the precharge level
-        if (sample) begin
-            if (drain_low)
-                x = x_low;
-            else if (x_dark + a1 * (fd - fd_reset) > x_low)
-                x = x_dark + a1 * (fd - fd_reset);
-            else
-                x = x_low;
-        end
+        // X: precharge, then SF1's charge
+        // SF1 has no bias current, so with DRAIN high it can only raise X to
+        // its follower level, never pull it down. Each sample therefore
+        // starts from the DRAIN-low precharge, and X holds while SAMPLE is low.
+        follower = x_dark + a1 * (fd - fd_reset);
+        if (sample && drain_low)
+            x = x_low;
+        else if (sample && x < follower)
+            x = follower;
 
         // Y clamped, then moved by charge conservation on C2 and Cp
         if (!calb) begin

@@ -12,8 +12,8 @@ module readout_column_tb;
 
     localparam realtime TICK       = 20.0;
     localparam realtime FD_SAMPLE  = 5700.0;
-    localparam realtime SIG_SAMPLE = 7460.0;
-    localparam realtime READ_START = 7500.0;
+    localparam realtime SIG_SAMPLE = 7520.0;
+    localparam realtime READ_START = 7600.0;
     localparam int      ROW_TICKS  = 200;
 
     logic            rst, tx, drain_low, sample, calb;
@@ -70,12 +70,13 @@ module readout_column_tb;
         for (int row = 0; row < ROWS; row++)
             light[row] = 0.0;
 
-        // photodiode reset, then exposure from TX falling to TX rising
+        // photodiode reset, then the light
+        // The light stays on for 4.78 us from TX falling, the exposure that
+        // model_run.py divides each charge by, and so ends before the transfer.
         wait_until(20.0);    {rst, tx} = 2'b11;
         wait_until(900.0);   rst = 1'b0;
-        wait_until(950.0);   drain_low = 1'b1;
         wait_until(1020.0);  tx = 1'b0; shine(1'b1);
-        wait_until(1100.0);  drain_low = 1'b0;
+        wait_until(5800.0);  shine(1'b0);
 
         // FD reset and reset sample
         wait_until(3000.0);  rst = 1'b1;
@@ -87,15 +88,19 @@ module readout_column_tb;
             fd_reset_sample[row] = fd[row];
         wait_until(5720.0);  calb = 1'b1;
 
-        // transfer under precharge and signal sample
-        wait_until(5760.0);  drain_low = 1'b1;
-        wait_until(5800.0);  shine(1'b0); tx = 1'b1;
-        wait_until(6300.0);  tx = 1'b0;
-        wait_until(6440.0);  drain_low = 1'b0;
+        // precharge with FD at its reset level, isolate, transfer
+        wait_until(5740.0);  drain_low = 1'b1;
+        wait_until(5940.0);  sample = 1'b0;
+        wait_until(5960.0);  drain_low = 1'b0;
+        wait_until(5980.0);  tx = 1'b1;
+        wait_until(6480.0);  tx = 1'b0;
+
+        // signal sample
+        wait_until(6500.0);  sample = 1'b1;
         wait_until(SIG_SAMPLE);
         for (int row = 0; row < ROWS; row++)
             fd_signal_sample[row] = fd[row];
-        wait_until(7480.0);  sample = 1'b0;
+        wait_until(7540.0);  sample = 1'b0;
 
         // row reads in the sequencer's slot
         for (int row = 0; row < ROWS; row++) begin

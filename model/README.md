@@ -41,11 +41,15 @@ Capability And Good Shutter Efficiency, section 4).
 Pixel. The photodiode collects the photocurrent as charge Q up to Q_FULL
 whenever RST and TX are not both high, and RST with TX empties it. While RST
 is high FD sits at FD_RESET. While TX is high and RST low the charge moves to
-FD, which falls by Q/C_FD and stops at FD_MIN. While SAMPLE is high, X follows
-FD as X = X_DARK + A1 (FD - FD_RESET), never below the DRAIN low level X_LOW,
-and X is held at X_LOW while DRAIN is low. While CALB is low Y equals VCLAMP.
-When CALB rises Y takes VCLAMP + PEDESTAL and from then on moves as
-dY = KY dX. X and Y hold once SAMPLE has fallen.
+FD, which falls by Q/C_FD and stops at FD_MIN. While SAMPLE is high and DRAIN
+low, X is precharged to X_LOW. While SAMPLE is high and DRAIN high, SF1
+raises X to its follower level X = X_DARK + A1 (FD - FD_RESET) and never
+lowers it, because SF1 has no bias current. X holds while SAMPLE is low. The
+global phase precharges X twice with FD at its reset level, once at the start
+of the reset sample and once after it, and SAMPLE opens before DRAIN returns
+high, so X holds X_LOW through the transfer and the signal sample starts
+after TX has fallen. While CALB is low Y equals VCLAMP. When CALB rises Y
+takes VCLAMP + PEDESTAL and from then on moves as dY = KY dX.
 
 Column line. With row r selected, COL = VREF + A2 (Y_r - VCLAMP) + COL_OFFSET.
 Where several rows are selected the highest Y takes the line, and with none
