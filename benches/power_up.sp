@@ -1,4 +1,4 @@
-power_up - supply ramps in each of the six orders, junction and supply currents
+power_up - supply ramps in each of the six orders, junction and supply currents, VTXH start-up
 * ----------------------------------------------------------------------------
 * power_up.sp - supply ramps in every order
 * ----------------------------------------------------------------------------
@@ -24,8 +24,8 @@ power_up - supply ramps in each of the six orders, junction and supply currents
 .csparam t_cl_cs  = {t_cl}
 
 * ---------------------------------------------------------------- supplies
-* The line drivers get their own sources with the same ramps, so the three
-* measured supplies carry the IP alone.
+* The line drivers and tx_level get their own sources with the same ramps, so
+* the three measured supplies carry the tile and the column alone.
 Vpix    vpix_s  0 PWL(0 0 {t_pix} 0 {t_pix+ramp} {vpix})
 Rpix    vpix_s  vpix 0.5
 Vdda    vdda_s  0 PWL(0 0 {t_dda} 0 {t_dda+ramp} {vdd})
@@ -34,6 +34,8 @@ Vclamp  vcl_s   0 PWL(0 0 {t_cl} 0 {t_cl+ramp} {vclamp})
 Rclamp  vcl_s   vcl 10
 Vdrvp   vdrvp   0 PWL(0 0 {t_pix} 0 {t_pix+ramp} {vpix})
 Vdrva   vdrva   0 PWL(0 0 {t_dda} 0 {t_dda+ramp} {vdd})
+Vtxp    vtxp_s  0 PWL(0 0 {t_pix} 0 {t_pix+ramp} {vpix})
+Rtxp    vtxp_s  vtxp 0.5
 
 * ---------------------------------------------------------------- references and bias currents
 * The references are buffered from VDDA and the bias currents need 0.2 V of
@@ -48,11 +50,12 @@ Rrh     vrh_s   vrh 100
 Bsink   vpix    ibsink I = 2u*tanh(max(v(vpix, ibsink), 0)/0.1)
 Bsink1  vpix    ibsink1 I = 2u*tanh(max(v(vpix, ibsink1), 0)/0.1)
 Bota    vdda    ibota  I = 5u*tanh(max(v(vdda, ibota), 0)/0.1)
+Btxl    vtxp    ibtxl  I = 4u*tanh(max(v(vtxp, ibtxl), 0)/0.1)
 
 * ---------------------------------------------------------------- control lines at idle
 * kit buffers on the line supplies, inputs tied to their idle level
 Xrst    0     0 0 vdrvp vdrvp rst    sky130_fd_sc_hd__buf_4
-Xtx     0     0 0 vdrvp vdrvp tx     sky130_fd_sc_hd__buf_4
+Xtx     0     0 0 vtxh  vtxh  tx     sky130_fd_sc_hd__buf_4  $ on the tx_level rail
 Xdrain  vdrvp 0 0 vdrvp vdrvp drain  sky130_fd_sc_hd__buf_4
 Xsample 0     0 0 vdrvp vdrvp sample sky130_fd_sc_hd__buf_4
 Xcalb   vdrvp 0 0 vdrvp vdrvp calb   sky130_fd_sc_hd__buf_4
@@ -64,6 +67,9 @@ Xinref  0     0 0 vdrva vdrva inref  sky130_fd_sc_hd__buf_4
 Xsht    0     0 0 vdrva vdrva sht    sky130_fd_sc_hd__buf_4
 Xshb    0     0 0 vdrva vdrva shb    sky130_fd_sc_hd__buf_4
 Xshh    vdrva 0 0 vdrva vdrva shh    sky130_fd_sc_hd__buf_4
+
+* ---------------------------------------------------------------- TX high rail
+Xtxl    vtxh  ibtxl vtxp 0 tx_level
 
 * ---------------------------------------------------------------- photodiodes, dark
 .include $ROOT/benches/models/ppd.sp
@@ -88,12 +94,14 @@ Cadc0 shout0 0 50f
 .control
 set num_threads=1
 
-set devices = ( xmtx.msky130_fd_pr__nfet_01v8 xmrst.msky130_fd_pr__nfet_01v8_lvt xmsf1.msky130_fd_pr__nfet_01v8_lvt xmsam.msky130_fd_pr__nfet_01v8 xmcl.msky130_fd_pr__pfet_01v8 xmsf2.msky130_fd_pr__nfet_01v8_lvt xmsel.msky130_fd_pr__nfet_01v8_lvt )
+set devices = ( xmtx.msky130_fd_pr__nfet_01v8 xmrst.msky130_fd_pr__nfet_01v8_lvt xmsf1.msky130_fd_pr__nfet_01v8_lvt xmsam.msky130_fd_pr__nfet_01v8_lvt xmcl.msky130_fd_pr__pfet_01v8 xmsf2.msky130_fd_pr__nfet_01v8_lvt xmsel.msky130_fd_pr__nfet_01v8_lvt )
 
 let junction_worst = -1
 let vpix_overshoot  = -1
 let vdda_overshoot  = -1
 let cl_overshoot    = -1
+let vtxh_settle_worst    = -1
+let vtxh_excursion_worst = -1
 
 foreach number 1 2 3 4 5 6
   alterparam order = $number
@@ -101,7 +109,7 @@ foreach number 1 2 3 4 5 6
 
   * Saves go after the reset, which drops them. An unsaved @ name still
   * reads the device's last value, so each length is checked as well.
-  save i(vpix) i(vdda) i(vclamp)
+  save i(vpix) i(vdda) i(vclamp) v(vtxh)
   foreach pixel x00 x01 x10 x11
     foreach device $devices
       save @m.xtile.{$pixel}.{$device}[ibd] @m.xtile.{$pixel}.{$device}[ibs]
@@ -173,6 +181,16 @@ foreach number 1 2 3 4 5 6
   let cl_settled   = -i(vclamp)[last]*1e6
   echo "order $number settled, uA: VPIX $&vpix_settled, VDDA $&vdda_settled, VCLAMP $&cl_settled"
 
+  * VTXH start-up, from the end of VPIX's ramp to the last time VTXH is
+  * outside 1% of its level, and its highest point above that level
+  let vtxh_level     = v(vtxh)[last]
+  let vtxh_outside   = abs(v(vtxh) - vtxh_level) gt 0.01*vtxh_level
+  let vtxh_settle    = (vecmax(time*vtxh_outside) - t_pix_cs - ramp_cs)*1e6
+  let vtxh_excursion = (vecmax(v(vtxh)) - vtxh_level)*1e3
+  echo "vtxh_v_order$number = $&vtxh_level"
+  echo "vtxh_settle_us_order$number = $&vtxh_settle"
+  echo "vtxh_excursion_mv_order$number = $&vtxh_excursion"
+
   if vpix_drawn > vpix_overshoot
     let vpix_overshoot = vpix_drawn
   end
@@ -182,11 +200,19 @@ foreach number 1 2 3 4 5 6
   if cl_drawn > cl_overshoot
     let cl_overshoot = cl_drawn
   end
+  if vtxh_settle > vtxh_settle_worst
+    let vtxh_settle_worst = vtxh_settle
+  end
+  if vtxh_excursion > vtxh_excursion_worst
+    let vtxh_excursion_worst = vtxh_excursion
+  end
 end
 
 echo "junction_pa_worst = $&junction_worst"
 echo "vpix_overshoot_ua_worst = $&vpix_overshoot"
 echo "vdda_overshoot_ua_worst = $&vdda_overshoot"
 echo "vclamp_overshoot_ua_worst = $&cl_overshoot"
+echo "vtxh_settle_us_worst = $&vtxh_settle_worst"
+echo "vtxh_excursion_mv_worst = $&vtxh_excursion_worst"
 .endc
 .end

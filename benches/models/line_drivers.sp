@@ -34,6 +34,23 @@ Rline out LINE 1k
 Cline LINE VSS 2p
 .ends pixel_driver_inverting
 
+* TX's high rail is VTXH from tx_level, one per array, so the line's charge
+* at each rising edge comes from tx_level's capacitor and output stage. D is
+* a 0 to VPIX control, above the cell's rail, which its gates take. VPIX
+* feeds tx_level alone, so a deck that counts its VPIX source as column power
+* gives tx_line a source of its own.
+.subckt tx_line D TX VTXH IBIAS VPIX VSS
+Xlevel VTXH IBIAS VPIX VSS tx_level
+xcell  D VSS VSS VTXH VTXH out sky130_fd_sc_hd__buf_4
+Rline  out TX 1k
+Cline  TX VSS 2p
+.ends tx_line
+
+.subckt tx_driver D LINE VTXH IBIAS VPIX VSS
+abridge [D] [in] pixel_bridge
+xline in LINE VTXH IBIAS VPIX VSS tx_line
+.ends tx_driver
+
 * ---------------------------------------------------------------- column lines
 
 .subckt column_driver D LINE VDRVA VSS

@@ -1,0 +1,82 @@
+tx_level - TX high rail against VPIX - 0.525 V, with its droop and spread
+* ----------------------------------------------------------------------------
+* tx_level.sp - TX high rail level, droop and spread
+* ----------------------------------------------------------------------------
+
+* photodiode reset 0.02-1.02 us, transfer 5.98-6.48 us
+.param edge = 1n
+* least room from the divider's level to a transfer-window edge, mV
+.csparam room = 90
+
+* ---------------------------------------------------------------- supply and bias
+Vpix    vpix_s  0 {vpix}
+Rpix    vpix_s  vpix 0.5
+Ibias   vpix    ibias 4u
+
+* ---------------------------------------------------------------- TX line
+.include $ROOT/benches/models/line_drivers.sp
+Vd      d       0 PWL(0 0 20n 0 {20n+edge} {vpix} 1.02u {vpix} {1.02u+edge} 0
++                     5.98u 0 {5.98u+edge} {vpix} 6.48u {vpix} {6.48u+edge} 0)
+Xline   d tx vtxh ibias vpix 0 tx_line
+
+* ---------------------------------------------------------------- TX threshold probe
+* A copy of the pixel's TX with its gate at the law's level, PD at the
+* pinning level and FD near full scale. A shift of its threshold moves the
+* TX channel exactly as an error of VTXH does.
+Vgprobe gprobe  0 {vpix - 0.525}
+Vdprobe dprobe  0 1.0
+Vsprobe sprobe  0 0.3
+XMprobe dprobe gprobe sprobe 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0 pd=1.42 ps=0
+
+.control
+set num_threads=1
+save v(vtxh) v(tx) v(vpix) i(vpix)
+
+op
+let vth_drawn = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+set vth_drawn_text = "$&vth_drawn"
+
+tran 0.5n 7u 0 5n
+
+* ---------------------------------------------------------------- static level
+meas tran vtxh_static avg v(vtxh) from=5.5u to=5.97u
+meas tran vpix_static avg v(vpix) from=5.5u to=5.97u
+meas tran ipix_static avg i(vpix) from=5.5u to=5.97u
+let vtxh_v     = vtxh_static
+let error_mv   = (vtxh_static - vpix_static + 0.525)*1e3
+let current_ua = -ipix_static*1e6
+
+* ---------------------------------------------------------------- transfer pulse
+meas tran vtxh_lowest min v(vtxh) from=5.98u to=6.48u
+meas tran line_end find v(tx) at=6.48u
+let droop_mv      = (vtxh_static - vtxh_lowest)*1e3
+let line_error_mv = (line_end - vtxh_static)*1e3
+
+* The recovery rises above the static level only if the loop rings.
+meas tran vtxh_highest max v(vtxh) from=6.05u to=6.48u
+let overshoot_mv = (vtxh_highest - vtxh_static)*1e3
+
+echo "vtxh_v = $&vtxh_v"
+echo "error_mv = $&error_mv"
+echo "droop_mv = $&droop_mv"
+echo "line_error_mv = $&line_error_mv"
+echo "overshoot_mv = $&overshoot_mv"
+echo "current_ua = $&current_ua"
+
+* ---------------------------------------------------------------- TX channel offset
+* The probe's nominal threshold is read from a second operating point with
+* the kit's mismatch switched off. That one comes last, so every figure above
+* is taken on the drawn devices.
+set error_text = "$&error_mv"
+alterparam MC_MM_SWITCH = 0
+reset
+op
+let vth_nominal  = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+let tx_shift_mv  = ($vth_drawn_text - vth_nominal)*1e3
+let channel_mv   = $error_text - tx_shift_mv
+let room_left_mv = room - abs(channel_mv)
+echo "tx_shift_mv = $&tx_shift_mv"
+echo "channel_offset_mv = $&channel_mv"
+echo "room_left_mv = $&room_left_mv"
+.endc
+.end
