@@ -49,9 +49,9 @@ doc/layout_%.png: build/layout/%.gds tools/layout_png.py
 # figures kept as a table. The sim log is written beside the folder, because
 # signoff empties its output folder first.
 CROSSINGS      = signoff/crossings/crossings.toml
-CROSS_BENCHES  = gain settle amp_loop sh_linearity sinks_current
-CROSS_CORNERS  = slow_cold fast_hot_low_supply slow_low_passives fast_high_passives
-POWER_CORNERS  = typical fast_hot
+CROSS_BENCHES  = gain settle amp_loop sh_linearity sinks_current reset_step pedestal tx_level
+CROSS_CORNERS  = slow_cold fast_hot_low_supply slow_cold_high_supply slow_low_passives fast_high_passives
+POWER_CORNERS  = typical fast_hot fast_hot_low_supply slow_cold_high_supply
 
 empty :=
 space := $(empty) $(empty)

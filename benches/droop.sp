@@ -22,12 +22,12 @@ save v(col0) v(col1) v(xtile.x00.y) v(xtile.x01.y) v(xtile.x00.x) v(xtile.x01.x)
 tran 1u 5.0118m
 
 * ---------------------------------------------------------------- first and second read
-meas tran dark_first  find v(col0) at=11.40u
-meas tran lit_first   find v(col1) at=11.40u
-meas tran dark_second find v(col0) at=5.01140m
-meas tran lit_second  find v(col1) at=5.01140m
-meas tran y_dark_first  find v(xtile.x00.y) at=7.50u
-meas tran y_lit_first   find v(xtile.x01.y) at=7.50u
+meas tran dark_first  find v(col0) at=$&t_row0
+meas tran lit_first   find v(col1) at=$&t_row0
+meas tran dark_second find v(col0) at=5.01136m
+meas tran lit_second  find v(col1) at=5.01136m
+meas tran y_dark_first  find v(xtile.x00.y) at=7.56u
+meas tran y_lit_first   find v(xtile.x01.y) at=7.56u
 meas tran y_dark_second find v(xtile.x00.y) at=5.00750m
 meas tran y_lit_second  find v(xtile.x01.y) at=5.00750m
 

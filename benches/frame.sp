@@ -7,8 +7,8 @@ frame - whole readout chain over three frames
 * and exposure run under the dark frame's read. The sequencer is set to two
 * row slots of exposure. The four pixels get 25, 50, 75 and 95% of the 200 mV
 * design swing. Light falls between 29.0 and 36.0 us, inside the lit frame's
-* exposure (TX falls at 28.59 us and rises for the transfer at 36.59 us) and
-* clear of the dark frame's (14.87 to 22.87 us). Each column has its own
+* exposure (TX falls at 28.43 us and rises for the transfer at 36.44 us) and
+* clear of the dark frame's (14.79 to 22.80 us). Each column has its own
 * slice: sink, VREF replica, amplifier and S/H.
 
 .param q25=0.096f q50=0.192f q75=0.288f q95=0.365f
@@ -37,14 +37,18 @@ Iota1   vdda  ibota1 5u
 
 * ---------------------------------------------------------------- sequencer and drivers
 .include $ROOT/benches/models/sequencer_cosim.sp
-Xseq rst tx drain sample calb sel0 sel1 az incol inref sht shb shh done vdrvp vdrva 0 sequencer_lines
+Vpixtx  vpixtx  0 {vpix}
+Ibtx    vpixtx  ibtx 4u
+Xseq rst tx drain sample calb sel0 sel1 az incol inref sht shb shh done vdrvp vdrva vtxh ibtx vpixtx 0
++    sequencer_lines
 
 * ---------------------------------------------------------------- photodiodes
 .include $ROOT/benches/models/ppd.sp
-Xpd00 pd00 tx 0 ppd q={q25} ton=29.0u toff=36.0u
-Xpd01 pd01 tx 0 ppd q={q50} ton=29.0u toff=36.0u
-Xpd10 pd10 tx 0 ppd q={q75} ton=29.0u toff=36.0u
-Xpd11 pd11 tx 0 ppd q={q95} ton=29.0u toff=36.0u
+.include $ROOT/benches/models/charge_scale.sp
+Xpd00 pd00 tx 0 ppd q={q25*qscale} ton=29.0u toff=36.0u
+Xpd01 pd01 tx 0 ppd q={q50*qscale} ton=29.0u toff=36.0u
+Xpd10 pd10 tx 0 ppd q={q75*qscale} ton=29.0u toff=36.0u
+Xpd11 pd11 tx 0 ppd q={q95*qscale} ton=29.0u toff=36.0u
 
 * ---------------------------------------------------------------- pixel tile, one column slice per column
 Xtile pd00 pd01 pd10 pd11 rst tx drain sample calb vcl sel0 sel1 col0 col1 vpix 0 pixel_tile
@@ -77,8 +81,8 @@ option numdgt=7
 tran 5n 46.4u 0 1n
 
 * analog power over the lit frame
-meas tran idda_avg avg i(Vdda) from=33.7u to=46.2u
-meas tran ipix_avg avg i(Vpix) from=33.7u to=46.2u
+meas tran idda_avg avg i(Vdda) from=33.45u to=45.95u
+meas tran ipix_avg avg i(Vpix) from=33.45u to=45.95u
 let column_power = -(1.0*idda_avg*v(vdda_s)[0] + ipix_avg*v(vpix_s)[0]) / 2 * 1e6
 echo "column_power_uw = $&column_power"
 

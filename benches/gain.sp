@@ -10,14 +10,14 @@ gain - chain gain, floating diffusion to pixel output
 .include $ROOT/benches/models/pixel_phase.sp
 
 .control
-tran 5n 15.6u
+tran 5n $&t_stop
 
-meas tran fd_rst_dark  find v(xtile.x00.fd) at=5.70u
-meas tran fd_sig_dark  find v(xtile.x00.fd) at=7.46u
-meas tran fd_rst_lit   find v(xtile.x10.fd) at=5.70u
-meas tran fd_sig_lit   find v(xtile.x10.fd) at=7.46u
-meas tran out_dark     find v(col0) at=11.40u
-meas tran out_lit      find v(col0) at=15.40u
-meas tran vref_level   find v(vref0) at=11.40u
+meas tran fd_rst_dark  find v(xtile.x00.fd) at=$&t_fdr
+meas tran fd_sig_dark  find v(xtile.x00.fd) at=$&t_sig
+meas tran fd_rst_lit   find v(xtile.x10.fd) at=$&t_fdr
+meas tran fd_sig_lit   find v(xtile.x10.fd) at=$&t_sig
+meas tran out_dark     find v(col0) at=$&t_row0
+meas tran out_lit      find v(col0) at=$&t_row1
+meas tran vref_level   find v(vref0) at=$&t_row0
 .endc
 .end

@@ -30,29 +30,29 @@ save v(col0) v(col1)
 alterparam rip=0
 alterparam rphase=0
 reset
-tran 5n 15.6u 0 5n
+tran 5n $&t_stop 0 5n
 wrdata ripple_ref.txt v(col0) v(col1)
 
 * ---------------------------------------------------------------- ripple phases
 alterparam rip=0.025
 alterparam rphase=0
 reset
-tran 5n 15.6u 0 5n
+tran 5n $&t_stop 0 5n
 wrdata ripple_000.txt v(col0) v(col1)
 
 alterparam rphase=90
 reset
-tran 5n 15.6u 0 5n
+tran 5n $&t_stop 0 5n
 wrdata ripple_090.txt v(col0) v(col1)
 
 alterparam rphase=180
 reset
-tran 5n 15.6u 0 5n
+tran 5n $&t_stop 0 5n
 wrdata ripple_180.txt v(col0) v(col1)
 
 alterparam rphase=270
 reset
-tran 5n 15.6u 0 5n
+tran 5n $&t_stop 0 5n
 wrdata ripple_270.txt v(col0) v(col1)
 .endc
 .end

@@ -18,75 +18,87 @@ swing - linear swing at the pixel output
 .control
 alterparam q10=0f
 reset
-tran 5n 15.6u
-meas tran out_00 find v(col0) at=15.40u
-echo "charge_00 = 0e-15"
+tran 5n $&t_stop
+meas tran out_00 find v(col0) at=$&t_row1
+let charge_00 = 0e-15*qscale
+print charge_00
 
 alterparam q10=0.05f
 reset
-tran 5n 15.6u
-meas tran out_01 find v(col0) at=15.40u
-echo "charge_01 = 0.05e-15"
+tran 5n $&t_stop
+meas tran out_01 find v(col0) at=$&t_row1
+let charge_01 = 0.05e-15*qscale
+print charge_01
 
 alterparam q10=0.1f
 reset
-tran 5n 15.6u
-meas tran out_02 find v(col0) at=15.40u
-echo "charge_02 = 0.1e-15"
+tran 5n $&t_stop
+meas tran out_02 find v(col0) at=$&t_row1
+let charge_02 = 0.1e-15*qscale
+print charge_02
 
 alterparam q10=0.15f
 reset
-tran 5n 15.6u
-meas tran out_03 find v(col0) at=15.40u
-echo "charge_03 = 0.15e-15"
+tran 5n $&t_stop
+meas tran out_03 find v(col0) at=$&t_row1
+let charge_03 = 0.15e-15*qscale
+print charge_03
 
 alterparam q10=0.2f
 reset
-tran 5n 15.6u
-meas tran out_04 find v(col0) at=15.40u
-echo "charge_04 = 0.2e-15"
+tran 5n $&t_stop
+meas tran out_04 find v(col0) at=$&t_row1
+let charge_04 = 0.2e-15*qscale
+print charge_04
 
 alterparam q10=0.28f
 reset
-tran 5n 15.6u
-meas tran out_05 find v(col0) at=15.40u
-echo "charge_05 = 0.28e-15"
+tran 5n $&t_stop
+meas tran out_05 find v(col0) at=$&t_row1
+let charge_05 = 0.28e-15*qscale
+print charge_05
 
 alterparam q10=0.36f
 reset
-tran 5n 15.6u
-meas tran out_06 find v(col0) at=15.40u
-echo "charge_06 = 0.36e-15"
+tran 5n $&t_stop
+meas tran out_06 find v(col0) at=$&t_row1
+let charge_06 = 0.36e-15*qscale
+print charge_06
 
 alterparam q10=0.45f
 reset
-tran 5n 15.6u
-meas tran out_07 find v(col0) at=15.40u
-echo "charge_07 = 0.45e-15"
+tran 5n $&t_stop
+meas tran out_07 find v(col0) at=$&t_row1
+let charge_07 = 0.45e-15*qscale
+print charge_07
 
 alterparam q10=0.6f
 reset
-tran 5n 15.6u
-meas tran out_08 find v(col0) at=15.40u
-echo "charge_08 = 0.6e-15"
+tran 5n $&t_stop
+meas tran out_08 find v(col0) at=$&t_row1
+let charge_08 = 0.6e-15*qscale
+print charge_08
 
 alterparam q10=0.8f
 reset
-tran 5n 15.6u
-meas tran out_09 find v(col0) at=15.40u
-echo "charge_09 = 0.8e-15"
+tran 5n $&t_stop
+meas tran out_09 find v(col0) at=$&t_row1
+let charge_09 = 0.8e-15*qscale
+print charge_09
 
 alterparam q10=1.1f
 reset
-tran 5n 15.6u
-meas tran out_10 find v(col0) at=15.40u
-echo "charge_10 = 1.1e-15"
+tran 5n $&t_stop
+meas tran out_10 find v(col0) at=$&t_row1
+let charge_10 = 1.1e-15*qscale
+print charge_10
 
 alterparam q10=1.45f
 reset
-tran 5n 15.6u
-meas tran out_11 find v(col0) at=15.40u
-echo "charge_11 = 1.45e-15"
+tran 5n $&t_stop
+meas tran out_11 find v(col0) at=$&t_row1
+let charge_11 = 1.45e-15*qscale
+print charge_11
 
 .endc
 .end

@@ -10,7 +10,8 @@
 XMtx   FD   TX   PD   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0    pd=1.42 ps=0     $ long L for low off leakage into FD
 XMrst  VPIX RST  FD   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lvt keeps the soft-reset FD level near 1.0 V at slow_cold
 XMsf1  DRAIN FD  S1   VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58  $ L=0.5 keeps overlap under 8% of FD and lowers flicker
-XMsam  S1   SAMPLE X  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ passes 0 to 0.6 V only, minimum size for injection
+XMsam  S1   SAMPLE X  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lvt passes X's 1.2 V reset level at fast_hot, minimum size for injection
+XCfd   VSS  FD   sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0   $ smallest MIM, dilutes FD's C(V) so a reset step moves the signal less
 
 * storage and series capacitors
 XC1    VSS  X  sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77  $ 70 fF, top plate on VSS shields X

@@ -8,13 +8,14 @@ set devices {
     tx  {nfet_01v8     0.42 0.50}
     rst {nfet_01v8_lvt 0.42 0.15}
     sf1 {nfet_01v8_lvt 0.50 0.50}
-    sam {nfet_01v8     0.42 0.15}
+    sam {nfet_01v8_lvt 0.42 0.15}
     cl  {pfet_01v8     0.42 0.15}
     sf2 {nfet_01v8_lvt 1.00 0.50}
     sel {nfet_01v8_lvt 2.00 0.15}
 }
 set cap_w        5.77    ;# C1 and C2 alike
 set cap_l        5.77
+set fd_cap       1.0     ;# FD's own MIM, the kit's smallest
 set pitch        14.0
 set window       7.2     ;# metal-free square from the pixel origin
 
@@ -36,6 +37,9 @@ set d1_bottom    7.75    ;# channel bottom of the devices under the plate
 set cl_x         6.50
 set col_x        12.10   ;# column line on metal5, over C1
 set vss_x        13.15   ;# C1 top plate down to the shield
+set fd_cap_x     7.90    ;# FD MIM plate corner, right of the window
+set fd_cap_y     4.50    ;# 1.34 um below the X plate's metal3 (capm.11)
+set fd_via_y     6.25    ;# FD stack, 1.34 um below the C1 and C2 plates (capm.11)
 
 # ---------------------------------------------------------------- helpers
 proc f {value} { format %.3f $value }
@@ -160,6 +164,22 @@ erase m3
 erase m4
 erase via3
 
+# FD's MIM keeps only its plate contact. Its bottom plate is FD, reached
+# from below, and its top plate goes to VSS on metal4.
+load pixel_fdcap -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [list w $fd_cap l $fd_cap]]
+box values -20um -20um 20um 20um
+select area mimcap
+lassign [select bbox] x1 y1 x2 y2
+select clear
+set fd_cap_offset [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]
+box values [f [expr {$x2 / 200.0 + 0.2}]]um -20um 20um 20um
+erase m3
+erase m4
+erase via3
+
 # ---------------------------------------------------------------- pixel
 load pixel -silent
 foreach name {tx rst sf1 sam cl sf2 sel} {
@@ -180,6 +200,20 @@ foreach x [list $c2_left $c1_left] {
 rect m3 [expr {$c2_left - 0.2}] $plate_bottom [expr {$c1_right + 0.2}] [expr {$cap_top + 0.2}]
 set c2_m4_right  [expr {$c2_left + $cap_w - 0.195}]
 set m4_bottom    [expr {$cap_bottom + 0.195}]
+
+# FD MIM, with the stack from the FD patch and the VSS strap on metal4
+set ox [f [expr {$fd_cap_x - [lindex $fd_cap_offset 0]}]]
+set oy [f [expr {$fd_cap_y - [lindex $fd_cap_offset 1]}]]
+box values ${ox}um ${oy}um ${ox}um ${oy}um
+getcell pixel_fdcap child 0 0
+set fd_via_x [expr {$fd_cap_x + $fd_cap / 2 + 0.03}]
+mcon $fd_via_x $fd_via_y
+rect m1 [expr {$fd_via_x - 0.2}] [expr {$fd_via_y - 0.2}] [expr {$fd_via_x + 0.2}] [expr {$fd_via_y + 0.2}]
+via1 $fd_via_x $fd_via_y
+rect m2 [expr {$fd_via_x - 0.2}] [expr {$fd_via_y - 0.2}] [expr {$fd_via_x + 0.2}] [expr {$fd_via_y + 0.2}]
+via2 $fd_via_x $fd_via_y
+rect m3 [expr {$fd_via_x - 0.3}] [expr {$fd_cap_y + $fd_cap}] [expr {$fd_via_x + 0.3}] [expr {$fd_via_y + 0.3}]
+rect m4 [expr {$fd_cap_x + $fd_cap / 2}] [expr {$fd_cap_y + 0.75}] [expr {$vss_x + 0.2}] [expr {$fd_cap_y + 1.15}]
 
 # ---------------------------------------------------------------- row lines
 set index 0
@@ -292,7 +326,7 @@ via4 $col_x 3.40
 
 # ---------------------------------------------------------------- VSS
 # C1 top plate down to the shield, and the substrate taps
-rect m4 [expr {$vss_x - 0.2}] 5.90 [expr {$vss_x + 0.2}] [expr {$m4_bottom + 0.4}]
+rect m4 [expr {$vss_x - 0.2}] [expr {$fd_cap_y + 0.75}] [expr {$vss_x + 0.2}] [expr {$m4_bottom + 0.4}]
 via3 $vss_x 6.30
 rect m3 [expr {$vss_x - 0.25}] 5.35 [expr {$vss_x + 0.25}] 6.55
 via2 $vss_x 5.60

@@ -39,7 +39,7 @@ def synthetic_frame(pixels):
     (A2) and amplifier (volts per column volt)."""
     data = {"time": TIME, "v(vref0)": np.full_like(TIME, VREF), "v(vref1)": np.full_like(TIME, VREF)}
     data["v(calb)"] = 1.8 - frames(0.5e-6, 1.0e-6)
-    data["v(sample)"] = frames(0.5e-6, 1.5e-6)
+    data["v(sample)"] = frames(0.5e-6, 1.1e-6) + frames(1.3e-6, 1.5e-6)
     data["v(sel0)"] = frames(2.0e-6, 5.0e-6)
     data["v(sel1)"] = frames(5.5e-6, 8.5e-6)
     data["v(az)"] = frames(2.1e-6, 3.0e-6) + frames(5.6e-6, 6.5e-6)

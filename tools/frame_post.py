@@ -81,7 +81,9 @@ def frame_figures(data):
     """
     time = data["time"]
     reset_ends = checked_edges(time, data, "v(calb)", True, FRAMES)
-    signal_ends = checked_edges(time, data, "v(sample)", False, FRAMES)
+    # SAMPLE opens twice a frame, before the transfer and at the signal
+    # sample's end, which is the second of each pair.
+    signal_ends = checked_edges(time, data, "v(sample)", False, 2 * FRAMES)[1::2]
     select_ends = [checked_edges(time, data, f"v(sel{row})", False, FRAMES)
                    for row in range(ROWS)]
     az_ends = checked_edges(time, data, "v(az)", False, FRAMES * ROWS)

@@ -20,7 +20,7 @@ from tools.noise_bench import pixel_node
 from tools.runlog import print_figures, read_figures, run_deck, signoff_environment
 
 # ---------------------------------------------------------------- conditions
-CHARGE       = 0.15e-15    # C, about 100 mV at FD, as the gain bench
+CHARGE       = 0.15e-15    # C before the bench charge scale, about 100 mV at FD, as the gain bench
 VCLAMP       = 1.40        # V
 VCM          = 1.25        # V
 VCMSH        = 0.50        # V
@@ -30,6 +30,7 @@ OTA_BIAS     = 5e-6        # A into each OTA
 COLUMN_LOAD  = 1.5e-12     # F, the array's column line
 SH_LOAD      = 50e-15      # F, next stage on the S/H output
 DRIVER       = "1k"
+
 
 # COL - VREF at the amplifier, V: the linear levels, then one beyond each end
 AMP_LEVELS   = [0.0, -0.05, -0.10, -0.15]
@@ -88,41 +89,47 @@ def pixel_deck(header, netlist, nodes):
         + pwl("rst", "rst", [(0, 0), (20e-9, 0), (20e-9 + edge, "{vpix}"), (0.90e-6, "{vpix}"),
                              (0.90e-6 + edge, 0), (3.0e-6, 0), (3.0e-6 + edge, "{vpix}"),
                              (3.5e-6, "{vpix}"), (3.5e-6 + edge, 0)])
-        + pwl("tx", "tx", [(0, 0), (20e-9, 0), (20e-9 + edge, "{vpix}"), (1.02e-6, "{vpix}"),
-                           (1.02e-6 + edge, 0), (5.8e-6, 0), (5.8e-6 + edge, "{vpix}"),
-                           (6.3e-6, "{vpix}"), (6.3e-6 + edge, 0)])
-        + pwl("dr", "drain", [(0, "{vpix}"), (0.95e-6, "{vpix}"), (0.95e-6 + edge, 0), (1.10e-6, 0),
-                              (1.10e-6 + edge, "{vpix}"), (3.52e-6, "{vpix}"), (3.52e-6 + edge, 0),
-                              (3.72e-6, 0), (3.72e-6 + edge, "{vpix}"), (5.76e-6, "{vpix}"),
-                              (5.76e-6 + edge, 0), (6.44e-6, 0), (6.44e-6 + edge, "{vpix}")])
-        + pwl("sam", "sample", pulse(3.52e-6, 7.48e-6))
+        + "Vtx tx_d 0 PWL(0 0 20n 0 22n {vpix} 1.02u {vpix} 1.022u 0 5.98u 0 5.982u {vpix}"
+        + " 6.48u {vpix} 6.482u 0)\n"
+        + "\n* TX from the kit buffer on the tx_level rail, with its own VPIX source\n"
+        + ".include $ROOT/benches/models/line_drivers.sp\n"
+        + "Vpixtx vpixtx 0 {vpix}\nIbtx vpixtx ibtx 4u\n"
+        + "Xtxline tx_d tx vtxh ibtx vpixtx 0 tx_line\n"
+        + pwl("dr", "drain", [(0, "{vpix}"), (3.52e-6, "{vpix}"), (3.52e-6 + edge, 0),
+                              (3.72e-6, 0), (3.72e-6 + edge, "{vpix}"), (5.74e-6, "{vpix}"),
+                              (5.74e-6 + edge, 0), (5.96e-6, 0), (5.96e-6 + edge, "{vpix}")])
+        + pwl("sam", "sample", [(0, 0), (3.52e-6, 0), (3.52e-6 + edge, "{vpix}"),
+                                (5.94e-6, "{vpix}"), (5.94e-6 + edge, 0), (6.50e-6, 0),
+                                (6.50e-6 + edge, "{vpix}"), (7.54e-6, "{vpix}"), (7.54e-6 + edge, 0)])
         + pwl("calb", "calb", [(0, "{vpix}"), (3.52e-6, "{vpix}"), (3.52e-6 + edge, 0),
                                (5.72e-6, 0), (5.72e-6 + edge, "{vpix}")])
-        + pwl("sel0", "sel0", pulse(7.56e-6, 9.5e-6))
+        + pwl("sel0", "sel0", pulse(7.66e-6, 9.6e-6))
         + pwl("sel1", "sel1", [(0, 0)])
         + "\n* photodiodes, with the tolerances of the pixel phase\n"
         + ".include $ROOT/benches/models/ppd.sp\n"
+        + ".include $ROOT/benches/models/charge_scale.sp\n"
         + ".options abstol=1e-15 chgtol=1e-17\n"
         + "Xpd00 pd00 tx 0 ppd q=0 ton=1.2u toff=2.9u\n"
         + "Xpd01 pd01 tx 0 ppd q=0 ton=1.2u toff=2.9u\n"
-        + f"Xpd10 pd10 tx 0 ppd q={CHARGE:.4e} ton=1.2u toff=2.9u\n"
+        + f"Xpd10 pd10 tx 0 ppd q={{{CHARGE:.4e}*qscale}} ton=1.2u toff=2.9u\n"
         + "Xpd11 pd11 tx 0 ppd q=0 ton=1.2u toff=2.9u\n"
         + TILE
         + ".control\nset num_threads=1\n"
-        + "tran 5n 9.45u\n"
+        + "tran 5n 9.55u\n"
         + f"meas tran fd_rst_dark find v({fd0}) at=5.70u\n"
-        + f"meas tran fd_sig_dark find v({fd0}) at=7.46u\n"
+        + f"meas tran fd_sig_dark find v({fd0}) at=7.52u\n"
         + f"meas tran fd_rst_lit  find v({fd1}) at=5.70u\n"
-        + f"meas tran fd_sig_lit  find v({fd1}) at=7.46u\n"
+        + f"meas tran fd_sig_lit  find v({fd1}) at=7.52u\n"
         + f"meas tran x_rst_dark  find v({x0}) at=5.70u\n"
         + f"meas tran x_rst_lit   find v({x1}) at=5.70u\n"
-        + f"meas tran x_end_dark  find v({x0}) at=7.52u\n"
-        + f"meas tran x_end_lit   find v({x1}) at=7.52u\n"
-        + f"meas tran y_end_dark  find v({y0}) at=7.52u\n"
-        + f"meas tran y_end_lit   find v({y1}) at=7.52u\n"
-        + "meas tran vclamp      find v(vcl) at=7.52u\n"
-        + "meas tran col_dark    find v(col0) at=9.40u\n"
-        + "meas tran vref_dark   find v(vref) at=9.40u\n"
+        + f"meas tran x_end_dark  find v({x0}) at=7.58u\n"
+        + f"meas tran x_end_lit   find v({x1}) at=7.58u\n"
+        + f"meas tran y_end_dark  find v({y0}) at=7.58u\n"
+        + f"meas tran y_end_lit   find v({y1}) at=7.58u\n"
+        + "meas tran vclamp      find v(vcl) at=7.58u\n"
+        + "meas tran col_dark    find v(col0) at=9.50u\n"
+        + "meas tran vref_dark   find v(vref) at=9.50u\n"
+        + "print qscale\n"
         + ".endc\n.end\n"
     )
 
@@ -147,8 +154,8 @@ def column_deck(header, netlist, nodes, x_start, x_falls):
         + pwl("dr", "drain", [(0, "{vpix}")])
         + pwl("sam", "sample", step_down(1.48e-6))
         + pwl("calb", "calb", [(0, 0), (0.5e-6, 0), (0.5e-6 + edge, "{vpix}")])
-        + pwl("sel0", "sel0", pulse(1.56e-6, 5.5e-6))
-        + pwl("sel1", "sel1", pulse(5.56e-6, 9.5e-6))
+        + pwl("sel0", "sel0", pulse(1.60e-6, 5.48e-6))
+        + pwl("sel1", "sel1", pulse(5.60e-6, 9.48e-6))
     )
     for pixel, fall in zip(("x00", "x10"), x_falls):
         text += (f"Vs{pixel} s{pixel}_d 0 PWL(0 {x_start:.6f} 1.0u {x_start:.6f} "
@@ -216,13 +223,13 @@ def chain_deck(header, netlist, nodes):
         + f".param q00=0 q01=0 q10={CHARGE:.4e} q11=0 drst=0 rip=0 rphase=0 t_again=1 t_pdr=1\n"
         + ".include $ROOT/benches/models/pixel_phase.sp\n"
         + ".control\nset num_threads=1\n"
-        + "tran 5n 15.6u\n"
-        + f"meas tran fd_rst_dark find v({fd0}) at=5.70u\n"
-        + f"meas tran fd_sig_dark find v({fd0}) at=7.46u\n"
-        + f"meas tran fd_rst_lit  find v({fd1}) at=5.70u\n"
-        + f"meas tran fd_sig_lit  find v({fd1}) at=7.46u\n"
-        + "meas tran out_dark    find v(col0) at=11.40u\n"
-        + "meas tran out_lit     find v(col0) at=15.40u\n"
+        + "tran 5n $&t_stop\n"
+        + f"meas tran fd_rst_dark find v({fd0}) at=$&t_fdr\n"
+        + f"meas tran fd_sig_dark find v({fd0}) at=$&t_sig\n"
+        + f"meas tran fd_rst_lit  find v({fd1}) at=$&t_fdr\n"
+        + f"meas tran fd_sig_lit  find v({fd1}) at=$&t_sig\n"
+        + "meas tran out_dark    find v(col0) at=$&t_row0\n"
+        + "meas tran out_lit     find v(col0) at=$&t_row1\n"
         + ".endc\n.end\n"
     )
 
@@ -232,7 +239,7 @@ def chain_deck(header, netlist, nodes):
 def check_netlist(netlist):
     """The decks take every leaf cell from the netlist."""
     text = netlist.read_text().lower()
-    for cell in ("pixel_tile", "column_sinks", "ota", "column_amp_network", "column_sh"):
+    for cell in ("pixel_tile", "column_sinks", "ota", "column_amp_network", "column_sh", "tx_level"):
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE):
             raise RuntimeError(f"{netlist}: no subcircuit {cell}; the bench's cell list must hold it")
 
@@ -252,8 +259,9 @@ def main():
     figures = read_figures(log, ["fd_rst_dark", "fd_sig_dark", "fd_rst_lit", "fd_sig_lit",
                                  "x_rst_dark", "x_rst_lit", "x_end_dark", "x_end_lit",
                                  "y_end_dark", "y_end_lit", "vclamp",
-                                 "col_dark", "vref_dark"])
-    parameters = pixel_parameters(figures, CHARGE)
+                                 "col_dark", "vref_dark", "qscale"])
+    charge = CHARGE * figures["qscale"]
+    parameters = pixel_parameters(figures, charge)
     y_swing = figures["y_end_dark"] - figures["y_end_lit"]
     x_swing = ((figures["x_rst_lit"] - figures["x_end_lit"])
                - (figures["x_rst_dark"] - figures["x_end_dark"]))
@@ -283,7 +291,7 @@ def main():
     write_parameters(folder / "model_parameters.json", parameters)
 
     # model
-    rows = run_model(folder, [0.0, CHARGE], parameters)
+    rows = run_model(folder, [0.0, charge], parameters)
     model_gain = model_chain_gain(rows[0], rows[1])
 
     # transistor chain

@@ -32,7 +32,7 @@ MEASURE_FREQ   = 1e3
 
 # ---------------------------------------------------------------- sampling conditions
 SAMPLE_TIME    = 2e-6      # s, t1 of the reset sample
-CDS_INTERVAL   = 1.76e-6   # s, end of reset sample to end of signal sample
+CDS_INTERVAL   = 1.82e-6   # s, end of reset sample to end of signal sample
 SLOPE_FACTOR   = 1.3       # subthreshold slope of SF1, sets its end-of-sample current
 FD_SETTLE      = 0.7e-6    # s, FD read after a 0.5 us soft reset
 

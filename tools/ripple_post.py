@@ -13,10 +13,9 @@ from tools.runlog import run_folder
 
 PHASES = [0, 90, 180, 270]
 
-# Row reads start at 7.56 and 11.56 us. The first 340 ns are left for the
-# column line to settle after SEL rises, and both windows close 50 ns before
-# SEL falls.
-WINDOWS = [(7.9e-6, 11.45e-6), (11.9e-6, 15.45e-6)]
+# SEL rises at 7.66 and 11.66 us. The first 340 ns are left for the column
+# line to settle, and both windows close 50 ns before SEL falls.
+WINDOWS = [(8.0e-6, 11.49e-6), (12.0e-6, 15.49e-6)]
 
 
 def main():

@@ -2,19 +2,24 @@
 * pixel_phase.sp - tile, sinks and one global phase with two row reads
 * ----------------------------------------------------------------------------
 
-* Each deck sets q00 q01 q10 q11 (charge per pixel), drst (RST rail above
-* VPIX), rip and rphase (VPIX ripple), t_again (start of a second read of
-* row 0) and t_pdr (start of a photodiode reset during the hold) before
-* including this file. A time of 1 s keeps that event out of the run.
+* Each deck sets q00 q01 q10 q11 (charge per pixel, before the scale of
+* charge_scale.sp), drst (RST rail above VPIX), rip and rphase (VPIX
+* ripple), t_again (start of a second read of row 0) and t_pdr (start of a
+* photodiode reset during the hold) before including this file. A time of
+* 1 s keeps that event out of the run.
 
 * ---------------------------------------------------------------- timing, us
-* photodiode reset 0.02-1.02 (RST falls at 0.90, DRAIN low 0.95-1.10),
-* light 1.2-2.9, FD reset 3.0-3.5,
-* reset sample 3.52-5.72 with DRAIN low to 3.72, transfer under precharge
-* 5.76-6.44 with TX 5.8-6.3, signal sample to 7.48, row 0 read 7.56-11.5,
-* row 1 read 11.56-15.5
+* photodiode reset 0.02-1.02 (RST falls at 0.90, TX at 1.02, DRAIN high),
+* light 1.2-2.9, FD reset 3.0-3.5, reset sample 3.52-5.72 with DRAIN low to
+* 3.72, precharge with DRAIN low 5.74-5.96, SAMPLE open 5.94-6.50 around
+* the transfer (TX 5.98-6.48), signal sample to 7.54, row 0 read 7.66-11.54,
+* row 1 read 11.66-15.54
 .param edge=2n
-.param t_fdr=5.70u t_sig=7.46u t_row0=11.40u t_row1=15.40u
+.csparam t_fdr=5.70u
+.csparam t_sig=7.52u
+.csparam t_row0=11.46u
+.csparam t_row1=15.46u
+.csparam t_stop=15.66u
 
 * ---------------------------------------------------------------- supplies
 Vpix    vpix_s  0 SIN({vpix} {rip} 1meg 0 0 {rphase})
@@ -32,23 +37,23 @@ Iibias0 vpix    ibias0 2u
 Iibias1 vpix    ibias1 2u
 
 * ---------------------------------------------------------------- line shapes
-* The photodiode reset ends as the transfer does (RST low, DRAIN low, then TX
-* falls), so the TX channel charge left on PD is the same before and after
-* the transfer and FD keeps its charge between the two samples.
+* The photodiode reset ends as the transfer does, TX falling with DRAIN high
+* and SAMPLE open, so the TX channel charge left on PD is the same before and
+* after the transfer and FD keeps its charge between the two samples.
 Vs_rst  s_rst  0 PWL(0 0 20n 0 {20n+edge} 1 0.90u 1 {0.90u+edge} 0 3.0u 0 {3.0u+edge} 1 3.5u 1 {3.5u+edge} 0
 +                       {t_pdr} 0 {t_pdr+edge} 1 {t_pdr+0.88u} 1 {t_pdr+0.88u+edge} 0)
-Vs_tx   s_tx   0 PWL(0 0 20n 0 {20n+edge} 1 1.02u 1 {1.02u+edge} 0 5.8u 0 {5.8u+edge} 1 6.3u 1 {6.3u+edge} 0
+Vs_tx   s_tx   0 PWL(0 0 20n 0 {20n+edge} 1 1.02u 1 {1.02u+edge} 0 5.98u 0 {5.98u+edge} 1 6.48u 1 {6.48u+edge} 0
 +                       {t_pdr} 0 {t_pdr+edge} 1 {t_pdr+1u} 1 {t_pdr+1u+edge} 0)
-Vs_dr   s_dr   0 PWL(0 1 0.95u 1 {0.95u+edge} 0 1.10u 0 {1.10u+edge} 1 3.52u 1 {3.52u+edge} 0 3.72u 0 {3.72u+edge} 1 5.76u 1 {5.76u+edge} 0 6.44u 0 {6.44u+edge} 1
-+                       {t_pdr+0.93u} 1 {t_pdr+0.93u+edge} 0 {t_pdr+1.08u} 0 {t_pdr+1.08u+edge} 1)
-Vs_sam  s_sam  0 PWL(0 0 3.52u 0 {3.52u+edge} 1 7.48u 1 {7.48u+edge} 0)
+Vs_dr   s_dr   0 PWL(0 1 3.52u 1 {3.52u+edge} 0 3.72u 0 {3.72u+edge} 1 5.74u 1 {5.74u+edge} 0 5.96u 0 {5.96u+edge} 1)
+Vs_sam  s_sam  0 PWL(0 0 3.52u 0 {3.52u+edge} 1 5.94u 1 {5.94u+edge} 0 6.50u 0 {6.50u+edge} 1 7.54u 1 {7.54u+edge} 0)
 Vs_calb s_calb 0 PWL(0 1 3.52u 1 {3.52u+edge} 0 5.72u 0 {5.72u+edge} 1)
-Vs_sel0 s_sel0 0 PWL(0 0 7.56u 0 {7.56u+edge} 1 11.5u 1 {11.5u+edge} 0
-+                       {t_again} 0 {t_again+edge} 1 {t_again+3.94u} 1 {t_again+3.94u+edge} 0)
-Vs_sel1 s_sel1 0 PWL(0 0 11.56u 0 {11.56u+edge} 1 15.5u 1 {15.5u+edge} 0)
+Vs_sel0 s_sel0 0 PWL(0 0 7.66u 0 {7.66u+edge} 1 11.54u 1 {11.54u+edge} 0
++                       {t_again} 0 {t_again+edge} 1 {t_again+3.88u} 1 {t_again+3.88u+edge} 0)
+Vs_sel1 s_sel1 0 PWL(0 0 11.66u 0 {11.66u+edge} 1 15.54u 1 {15.54u+edge} 0)
 
 * ---------------------------------------------------------------- line drivers
-* Drivers swing from VSS to their rail (VPIX, ripple included) behind 1 kohm.
+* Drivers swing from VSS to their rail (VPIX, ripple included) behind 1 kohm,
+* TX from the tx_level rail.
 Brst    rst_d  0 V = v(rstrail)*v(s_rst)
 Btx     tx_d   0 V = v(vpix)*v(s_tx)
 Bdr     dr_d   0 V = v(vpix)*v(s_dr)
@@ -57,22 +62,30 @@ Bcalb   calb_d 0 V = v(vpix)*v(s_calb)
 Bsel0   sel0_d 0 V = v(vpix)*v(s_sel0)
 Bsel1   sel1_d 0 V = v(vpix)*v(s_sel1)
 Rrst    rst_d  rst    1k
-Rtx     tx_d   tx     1k
 Rdr     dr_d   drain  1k
 Rsam    sam_d  sample 1k
 Rcalb   calb_d calb   1k
 Rsel0   sel0_d sel0   1k
 Rsel1   sel1_d sel1   1k
 
+* TX through the kit buffer on the tx_level rail, which has its own VPIX
+* source with the same ripple
+.include $ROOT/benches/models/line_drivers.sp
+Vpixtx  vpixtx_s 0 SIN({vpix} {rip} 1meg 0 0 {rphase})
+Rpixtx  vpixtx_s vpixtx 0.5
+Ibtx    vpixtx ibtx 4u
+Xtxline tx_d tx vtxh ibtx vpixtx 0 tx_line
+
 * ---------------------------------------------------------------- photodiodes
 * The model moves its charge as currents of a few picoamperes, near the
 * default abstol, so the tolerances are tightened for FD's charge.
 .include $ROOT/benches/models/ppd.sp
+.include $ROOT/benches/models/charge_scale.sp
 .options abstol=1e-15 chgtol=1e-17
-Xpd00 pd00 tx 0 ppd q={q00} ton=1.2u toff=2.9u
-Xpd01 pd01 tx 0 ppd q={q01} ton=1.2u toff=2.9u
-Xpd10 pd10 tx 0 ppd q={q10} ton=1.2u toff=2.9u
-Xpd11 pd11 tx 0 ppd q={q11} ton=1.2u toff=2.9u
+Xpd00 pd00 tx 0 ppd q={q00*qscale} ton=1.2u toff=2.9u
+Xpd01 pd01 tx 0 ppd q={q01*qscale} ton=1.2u toff=2.9u
+Xpd10 pd10 tx 0 ppd q={q10*qscale} ton=1.2u toff=2.9u
+Xpd11 pd11 tx 0 ppd q={q11*qscale} ton=1.2u toff=2.9u
 
 * ---------------------------------------------------------------- tile and column
 Xtile pd00 pd01 pd10 pd11 rst tx drain sample calb vcl sel0 sel1 col0 col1 vpix 0 pixel_tile

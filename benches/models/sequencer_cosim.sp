@@ -5,7 +5,8 @@
 * The d_cosim image is built by tools/build_cosim.sh. The clock rises at
 * 10 ns and every 20 ns after, rst_n is released at 100 ns and start stays
 * high, so frames follow one another until the run ends. The bench must power
-* VDRVP at {vpix} and VDRVA at {vdd}, the levels of the bridges. DONE is an
+* VDRVP at {vpix} and VDRVA at {vdd}, the levels of the bridges, and give
+* tx_level its own VPIX source on VPIXTX with a bias current into IBTX. DONE is an
 * ideal monitor of the end-of-read pulse and drives nothing.
 
 .include line_drivers.sp
@@ -24,7 +25,7 @@
 +                              t_rise=1n t_fall=1n)
 
 .subckt sequencer_lines RST TX DRAIN SAMPLE CALB SEL0 SEL1 AZ INCOL INREF SHT SHB SHH DONE
-+                       VDRVP VDRVA VSS
++                       VDRVP VDRVA VTXH IBTX VPIXTX VSS
 
 * clock, reset and start
 aclock      VSS clk clock_50m
@@ -46,7 +47,7 @@ ashh_hold   [d_shh  reset_on] d_shh_idle  reset_hold
 
 * pixel lines at VPIX
 xrst        d_rst       RST    VDRVP VSS pixel_driver
-xtx         d_tx        TX     VDRVP VSS pixel_driver
+xtx         d_tx        TX     VTXH IBTX VPIXTX VSS tx_driver
 xdrain      d_drain_low DRAIN  VDRVP VSS pixel_driver_inverting
 xsample     d_sample    SAMPLE VDRVP VSS pixel_driver
 xcalb       d_calb_idle CALB   VDRVP VSS pixel_driver
