@@ -148,37 +148,28 @@ device cl  {topc 1 botc 0 viasrc 100}
 device sf2 {topc 0 botc 1 viagate 100}
 device sel {topc 1 botc 0}
 
-# ---------------------------------------------------------------- MIM cell
-# The generator's bottom-plate contact goes, since X leaves downwards.
-load pixel_mim -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    [list w $cap_w l $cap_l]]
-box values -20um -20um 20um 20um
-select area mimcap
-lassign [select bbox] x1 y1 x2 y2
-select clear
-set mim_offset [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]
-box values [f [expr {$x2 / 200.0 + 0.2}]]um -20um 20um 20um
-erase m3
-erase m4
-erase via3
+# ---------------------------------------------------------------- MIM cells
+# Each MIM keeps only its top-plate contact: X leaves C1 and C2 downwards,
+# and FD reaches its own MIM's bottom plate from below, with the top plate
+# on VSS through metal4. The offset places the plate's lower left corner.
+proc mim_cell {cell w l} {
+    load $cell -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $w l $l]]
+    box values -20um -20um 20um 20um
+    select area mimcap
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    box values [f [expr {$x2 / 200.0 + 0.2}]]um -20um 20um 20um
+    erase m3
+    erase m4
+    erase via3
+    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]
+}
 
-# FD's MIM keeps only its plate contact. Its bottom plate is FD, reached
-# from below, and its top plate goes to VSS on metal4.
-load pixel_fdcap -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    [list w $fd_cap l $fd_cap]]
-box values -20um -20um 20um 20um
-select area mimcap
-lassign [select bbox] x1 y1 x2 y2
-select clear
-set fd_cap_offset [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]
-box values [f [expr {$x2 / 200.0 + 0.2}]]um -20um 20um 20um
-erase m3
-erase m4
-erase via3
+set mim_offset    [mim_cell pixel_mim $cap_w $cap_l]
+set fd_cap_offset [mim_cell pixel_fdcap $fd_cap $fd_cap]
 
 # ---------------------------------------------------------------- pixel
 load pixel -silent
