@@ -4,11 +4,12 @@
 
 * The well charge is kept as a voltage on a 1 fF integrator (1 V per fC),
 * so the model has no physical capacitance at PD. While the transfer gate
-* lifts PD above the emptied-well potential, the well discharges into PD
-* with a 20 ns time constant, and the same current leaves the integrator,
-* so a transfer moves exactly the charge collected and leaves no kTC
-* noise. Light is a trapezoid of current that carries exactly q coulombs
-* between ton and toff.
+* is on and lifts PD above the emptied-well potential, the well discharges
+* into PD with a 20 ns time constant, and the same current leaves the
+* integrator, so a transfer moves exactly the charge collected and leaves
+* no kTC noise. Behind an off gate the well keeps its charge for the
+* longest exposure. Light is a trapezoid of current that carries exactly
+* q coulombs between ton and toff.
 *
 * The well also pins PD, in both directions while TX is off. Electrons that
 * pull PD below vpin, such as TX channel charge at turn-off, fall into the
@@ -23,8 +24,10 @@
 .param iph={q/(toff-ton-edge)}
 
 * well charge, fC on node WELL
+* Rwell is only the node's DC path. At 1e18 ohm it loses 3e-4 of the charge
+* in 262 ms (65535 row slots), where 1e15 ohm lost a fifth.
 Cwell  WELL VSS 1f
-Rwell  WELL VSS 1e15
+Rwell  WELL VSS 1e18
 
 * light, nA on node LT, fading as the well fills
 Vlt    LT   VSS PWL(0 0 {ton} 0 {ton+edge} {iph*1e9} {toff-edge} {iph*1e9} {toff} 0)
@@ -46,7 +49,12 @@ Bpin   VSS  PD   I = gpin*(vpin - v(PD,VSS))*(0.5*(1 + tanh((vpin - v(PD,VSS))/0
 Bfill  VSS  WELL I = gpin*(vpin - v(PD,VSS))*0.5*(1 + tanh((vpin - v(PD,VSS))/0.01))
 +                  * 0.5*(1 + tanh((v(TXSLOW,VSS) - vtxoff)/0.05))
 
-* transfer, gated by the PD potential that an open TX sets
+* transfer, gated by TX and by the PD potential that an open TX sets
+* The PD term alone still passes 3.4e-4 of full at vpin, which drained the
+* well with a 60 us time constant behind an off gate, so the term is also
+* gated by TX against vtxoff as the pin is (2e-9 of full at TX = 0).
 Bout   PD   VSS  I = 1e-15*max(v(WELL,VSS), 0)/tau * 0.5*(1 + tanh((v(PD,VSS) - vopen)/0.05))
++                  * 0.5*(1 + tanh((v(TX,VSS) - vtxoff)/0.05))
 Bempty WELL VSS  I = 1e-15*max(v(WELL,VSS), 0)/tau * 0.5*(1 + tanh((v(PD,VSS) - vopen)/0.05))
++                  * 0.5*(1 + tanh((v(TX,VSS) - vtxoff)/0.05))
 .ends ppd
