@@ -49,8 +49,10 @@ doc/layout_%.png: build/layout/%.gds tools/layout_png.py
 # figures kept as a table. The sim log is written beside the folder, because
 # signoff empties its output folder first.
 CROSSINGS      = signoff/crossings/crossings.toml
-CROSS_BENCHES  = gain settle amp_loop sh_linearity sinks_current reset_step pedestal tx_level
+CROSS_BENCHES  = gain settle amp_loop sh_linearity sinks_current
 CROSS_CORNERS  = slow_cold fast_hot_low_supply slow_cold_high_supply slow_low_passives fast_high_passives
+FRONT_BENCHES  = reset_step pedestal tx_level
+FRONT_CORNERS  = fast_hot_low_supply slow_cold_high_supply
 POWER_CORNERS  = typical fast_hot fast_hot_low_supply slow_cold_high_supply
 
 empty :=
@@ -66,6 +68,10 @@ crossings: layout tools/sim_table.py
 	$(PYTHON) tools/sim_table.py build/crossings/sim.log build/crossings/table.md \
 	    --benches $(CROSS_BENCHES) --corners $(CROSS_CORNERS)
 	cat build/crossings/table.md
+	$(SIGNOFF) sim $(CROSSINGS) $(FRONT_BENCHES) --corner $(subst $(space),$(comma),$(FRONT_CORNERS)) \
+	    --samples 0 -j 2 --out build/crossings/front >build/crossings/front.log 2>&1 \
+	    || { cat build/crossings/front.log; exit 1; }
+	grep "^row " build/crossings/front.log | tee build/crossings/front_rows.txt
 
 # The pixel devices keep their schematic names only with --schematic.
 power_up: layout tools/sim_table.py

@@ -98,6 +98,9 @@ set devices = ( xmtx.msky130_fd_pr__nfet_01v8 xmrst.msky130_fd_pr__nfet_01v8_lvt
 
 let junction_worst = -1
 let vpix_overshoot  = -1
+let vpix_returned_worst = -1
+let vdda_returned_worst = -1
+let cl_returned_worst   = -1
 let vdda_overshoot  = -1
 let cl_overshoot    = -1
 let vtxh_settle_worst    = -1
@@ -159,9 +162,7 @@ foreach number 1 2 3 4 5 6
   let vpix_returned = vecmax(i(vpix)*pix_flat - (1 - pix_flat))*1e6
   let vdda_returned = vecmax(i(vdda)*dda_flat - (1 - dda_flat))*1e6
   let cl_returned   = vecmax(i(vclamp)*cl_flat - (1 - cl_flat))*1e6
-  echo "vpix_returned_ua_order$number = $&vpix_returned"
-  echo "vdda_returned_ua_order$number = $&vdda_returned"
-  echo "vclamp_returned_ua_order$number = $&cl_returned"
+  echo "order $number returned into the supplies, uA: VPIX $&vpix_returned, VDDA $&vdda_returned, VCLAMP $&cl_returned"
 
   * current drawn above the settled level at the end of the run
   let vpix_drawn = vecmax((i(vpix)[last] - i(vpix))*pix_flat - (1 - pix_flat))*1e6
@@ -187,10 +188,17 @@ foreach number 1 2 3 4 5 6
   let vtxh_outside   = abs(v(vtxh) - vtxh_level) gt 0.01*vtxh_level
   let vtxh_settle    = (vecmax(time*vtxh_outside) - t_pix_cs - ramp_cs)*1e6
   let vtxh_excursion = (vecmax(v(vtxh)) - vtxh_level)*1e3
-  echo "vtxh_v_order$number = $&vtxh_level"
-  echo "vtxh_settle_us_order$number = $&vtxh_settle"
-  echo "vtxh_excursion_mv_order$number = $&vtxh_excursion"
+  echo "order $number VTXH: $&vtxh_level V, within 1% $&vtxh_settle us after the VPIX ramp, $&vtxh_excursion mV above"
 
+  if vpix_returned > vpix_returned_worst
+    let vpix_returned_worst = vpix_returned
+  end
+  if vdda_returned > vdda_returned_worst
+    let vdda_returned_worst = vdda_returned
+  end
+  if cl_returned > cl_returned_worst
+    let cl_returned_worst = cl_returned
+  end
   if vpix_drawn > vpix_overshoot
     let vpix_overshoot = vpix_drawn
   end
@@ -212,6 +220,9 @@ echo "junction_pa_worst = $&junction_worst"
 echo "vpix_overshoot_ua_worst = $&vpix_overshoot"
 echo "vdda_overshoot_ua_worst = $&vdda_overshoot"
 echo "vclamp_overshoot_ua_worst = $&cl_overshoot"
+echo "vpix_returned_ua_worst = $&vpix_returned_worst"
+echo "vdda_returned_ua_worst = $&vdda_returned_worst"
+echo "vclamp_returned_ua_worst = $&cl_returned_worst"
 echo "vtxh_settle_us_worst = $&vtxh_settle_worst"
 echo "vtxh_excursion_mv_worst = $&vtxh_excursion_worst"
 .endc

@@ -57,7 +57,8 @@ is one hand-written SPICE subcircuit.
      - Contents
    * - pixel
      - PD RST TX DRAIN SAMPLE CALB VCLAMP SEL COL VPIX VSS
-     - TX, RST, SF1, sample switch, C1, C2, clamp PMOS, SF2, SEL
+     - TX, RST, SF1, 1 x 1 um MIM on FD, lvt sample switch, C1, C2, clamp
+       PMOS, SF2, SEL
    * - pixel_tile
      - PD00 PD01 PD10 PD11 RST TX DRAIN SAMPLE CALB VCLAMP SEL0 SEL1 COL0
        COL1 VPIX VSS
@@ -79,6 +80,10 @@ is one hand-written SPICE subcircuit.
    * - column_sh
      - IN OUT VCMSH VRH SHT SHB SHH VDDA VSS
      - Csh = 1 pF, top (SHT), bottom-plate (SHB) and hold (SHH) switches
+   * - tx_level
+     - VTXH IBIAS VPIX VSS
+     - one per array, TX line driver's high rail from a tap of a poly
+       divider of VPIX, buffered onto 101 pF of MIM
 
 The supplies and references are given in the next table. VPIX and VDDA
 follow the corner's supply.
@@ -92,7 +97,8 @@ follow the corner's supply.
      - Use
    * - VPIX
      - 1.71 to 1.89 V
-     - pixel supply, reset drain, DRAIN high level, SF2 drain, pixel line drivers
+     - pixel supply, reset drain, DRAIN high level, SF2 drain, tx_level, the
+       other pixel line drivers
    * - VDDA
      - 1.71 to 1.89 V
      - column amplifier, S/H and their line drivers
@@ -111,6 +117,12 @@ follow the corner's supply.
    * - IBIAS (OTA)
      - 5 uA in
      - OTA reference, one per column
+   * - VTXH
+     - 1.21 to 1.34 V, out
+     - from tx_level, the TX line driver's high rail
+   * - IBIAS (tx_level)
+     - 4 uA in
+     - tx_level reference, one per array
 
 The row sequencer (row_sequencer) and the row decoder (row_decoder) are
 synthesisable SystemVerilog. Their ports are listed below. Outputs are
@@ -177,7 +189,8 @@ table lists one frame in order.
      - Signals
      - Duration
    * - Photodiode reset
-     - RST and TX high, released as RST low, DRAIN low, TX low, DRAIN high
+     - RST and TX high, released as RST low, then TX low two ticks later,
+       with DRAIN high
      - 1 us idle, one row slot under a read
    * - Exposure
      - idle levels, from TX falling after the photodiode reset to TX rising at
@@ -190,11 +203,17 @@ table lists one frame in order.
      - CALB low and SAMPLE high, DRAIN low for 0.2 us, then SF1 charges X for
        t1, CALB high at the end
      - 0.2 us + 2.0 us
-   * - Transfer under precharge
-     - DRAIN low, TX high for 0.5 us, TX low, DRAIN high
-     - 0.7 us
+   * - Precharge
+     - DRAIN low with SAMPLE still high and FD at its reset level
+     - 0.2 us
+   * - Isolate
+     - SAMPLE low, so X holds the precharge, then DRAIN high
+     - 2 ticks
+   * - Transfer
+     - TX high to VTXH with SF1's source floating, then TX low
+     - 0.5 us + 1 tick
    * - Signal sample
-     - SF1 charges X for t2, then SAMPLE low
+     - SAMPLE high while SF1 charges X for t2, then SAMPLE low
      - 1.04 us
    * - Row read, each row
      - SEL high, AZ and INCOL for 2 us, AZ opens, INCOL opens a tick later,
@@ -205,8 +224,16 @@ table lists one frame in order.
 
 t2 makes the charged capacitance per unit time of the two samples equal,
 t2 = t1 (C1 + C2 Cp/(C2 + Cp))/(C1 + C2), so that SF1's logarithmic settling
-leaves the same offset on X in both. The global phase takes 227 ticks
-(4.54 us). A read of 1024 rows takes 4.096 ms.
+leaves the same offset on X in both. The global phase takes 230 ticks
+(4.60 us). A read of 1024 rows takes 4.096 ms.
+
+X is precharged while FD still sits at its reset level, because SF1 pulls
+X down to the low DRAIN only while FD is above its threshold, and TX pulses
+with X isolated and DRAIN high. TX's high level VTXH comes from tx_level,
+a tap near 17/24 of VPIX that stays within 27 mV of VPIX - 0.525 V from
+1.71 to 1.89 V. TX then stays saturated at FD's side through the whole
+swing and still empties the photodiode, so the TX channel's charge does
+not follow FD's reset level.
 
 The next frame's photodiode reset runs under the current read, with its RST
 and TX edges in the row gaps (SEL low, no amplifier or S/H edge). It is
@@ -215,7 +242,7 @@ reset rises as slot 1024 - n starts (slot 0 for a setting longer than the
 read) and is released at the end of that slot, and the global phase then
 waits until the exposure equals the setting. A setting longer than the read
 therefore delays the next global phase, and a setting of zero gives the
-shortest exposure, 144 ticks (2.88 us), with the reset after the read. The
+shortest exposure, 150 ticks (3.00 us), with the reset after the read. The
 first frame after start has no read to wait for and gets the same exposure.
 The table gives the frame period at 1024 rows, from ``make sequencer_frame``
 (the sequencer testbench at 1024 rows, three frames at each setting).
@@ -229,20 +256,20 @@ The table gives the frame period at 1024 rows, from ``make sequencer_frame``
      - Frame period
      - Frame rate
    * - 0
-     - 2.88 us
-     - 4.1016 ms
+     - 3.00 us
+     - 4.1017 ms
      - 243.8 /s
    * - 1
      - 4.00 us
-     - 4.1017 ms
+     - 4.1016 ms
      - 243.8 /s
    * - 1021 and 1024
      - 4.084 and 4.096 ms
-     - 4.1017 ms
+     - 4.1016 ms
      - 243.8 /s
    * - 1028 (longer than the read)
      - 4.112 ms
-     - 4.1177 ms
+     - 4.1176 ms
      - 242.9 /s
 
 The waveforms below are from the frame bench at typical in the readout
@@ -254,6 +281,70 @@ standard cells as line drivers.
 
 .. image:: frame_typical.png
    :width: 560
+
+3.1 TX level
+
+tx_level, one per array, sets VTXH, the high rail of the TX line driver. A
+tap of a divider of 24 equal res_high_po units (w = 0.69 um, l = 50 um,
+24.1 kohm each, with a short 2.1 kohm unit that cancels the buffer's
+systematic offset) is copied onto VTXH by an error amplifier. Its input pair
+is nfet_01v8_lvt 20/2 um in weak inversion on an 8 uA tail, its loads are
+pfet_01v8_lvt 4/2 um diodes, and its output stage is ten pfet_01v8_lvt
+source units against ten nfet_01v8 sink units, 40 uA standing and up to
+80 uA sourced at a TX edge. 28 stacked pairs of cap_mim_m3_1 and
+cap_mim_m3_2 plates, 101 pF in all, hold VTXH while the driver charges the
+array line. The block draws about 59 uA from VPIX with its 4 uA reference,
+shared by every column of the array, so the column power row leaves it out.
+A ratio tracks VPIX at every process corner, while a fixed drop made from a
+bench current would follow the poly sheet resistance by about 73 mV.
+
+The table gives VTXH against VPIX - 0.525 V and against TX's window, the
+levels where the full-scale reset residue stays within 0.2 mV of its least
+and the signal within 1% of its plateau (design notes, 1.19). The levels
+are from the tx_level bench (schematic) in the readout configuration at the
+corners and in the crossings configuration at the crossings (``make
+crossings``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Condition
+     - VTXH
+     - Against the law
+     - Window
+   * - typical (1.80 V, 27 C)
+     - 1.275 V
+     - -0.01 mV
+     - 1.10 to 1.45 V
+   * - slow_cold (1.71 V, -20 C)
+     - 1.212 V
+     - +26.5 mV
+     - 1.12 to 1.35 V
+   * - fast_hot (1.89 V, 85 C)
+     - 1.338 V
+     - -26.6 mV
+     - 1.14 to 1.54 V
+   * - ff, 1.71 V, 85 C
+     - 1.211 V
+     - +25.9 mV
+     - 1.11 to 1.41 V
+   * - ss, 1.89 V, -20 C
+     - 1.339 V
+     - -26.2 mV
+     - 1.19 to 1.49 V
+
+The nearest window edge is 91 mV below VTXH at slow_cold. Over 16 mismatch
+samples at typical the block's own spread is 1.65 mV rms and TX's threshold
+spread 15.3 mV rms, and their combined shift lies within -43.0 to +50.6 mV
+at three standard deviations (row tx_channel_mismatch, within 90 mV). At the
+TX rising edge with the benches' 2 pF line VTXH droops by 16 to 28 mV over
+the corners and the line is back within 0.5 mV of the static level by the
+end of the 0.5 us pulse, with no overshoot. VTXH comes within 1% of its
+level 15 to 35 ns after VPIX's ramp ends, in every ramp order, and never
+rises above it (``make power_up``). The loop's unity-gain frequency is 1.2
+to 1.3 MHz with 76 to 78 degrees of phase margin, from scratch runs with the
+loop opened at the feedback gate, which no bench keeps.
 
 4 Electrical characteristics
 ============================

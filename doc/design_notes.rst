@@ -240,6 +240,115 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    with reltol = 1e-5 and vntol = 1e-8. The bench now runs at those
    tolerances, as reset_step does.
 
+1.16 Transfer with TX saturated
+   Under the old order the transfer ran under the precharge, so SF1's
+   channel held FD about 0.4 V below its reset level while TX was high and
+   TX conducted in its linear region. The transfer now runs with X isolated
+   and DRAIN high: X is precharged while FD sits at its reset level, SAMPLE
+   opens, DRAIN returns high, and TX pulses to VTXH, VPIX less about
+   0.525 V, which keeps TX saturated at FD's side. With the front end
+   unchanged the new order read 0.03 mV for the dark pixel at typical, but
+   the full-scale pixel still moved 0.89, 1.09 and 0.66 mV at typical,
+   slow_cold and fast_hot (scratch runs with signoff sim, reset_step bench,
+   extracted tile, TX driven at VPIX - 0.525 V). FD's swing per unit charge
+   rose by 0.26% per 20 mV of reset level and SF1's gain by 0.10%.
+
+1.17 Front end designed as one
+   Each change was run on the reset_step bench with the extracted tile at
+   the three corners and, for the last, at the two supply crossings (scratch
+   runs with signoff sim and ngspice on the deck it wrote). The table gives
+   the worst of the dark, half and full-scale pixels at each corner.
+
+   ===  ==========================================  =======  =========  ========
+   No.  Change                                      typical  slow_cold  fast_hot
+   ===  ==========================================  =======  =========  ========
+   4    New transfer order, front end unchanged      0.89     1.09       0.66
+   5    No. 4 and an nfet_01v8_lvt sample switch,    0.49     0.58       0.35
+        FD's via stack without the MIM
+   6    No. 5 and a 1 x 1 um MIM on FD               0.32     0.41       0.19
+   7    No. 6 with SF1 at W = 1.0 um                 0.32     0.42       0.20
+   8    No. 6 with SF1 at L = 0.35 um                0.33     0.42       0.18
+   9    No. 6 with TX at W = 0.84 um                 0.34     0.42       0.23
+   ===  ==========================================  =======  =========  ========
+
+   The lvt switch passes X's reset level, which reaches 1.2 V at fast_hot,
+   where the nfet_01v8 was still conducting X's charge when the reset sample
+   ended. The MIM, the kit's smallest, dilutes FD's C(V): FD's swing per
+   unit charge now changes by 0.08 to 0.11% per 20 mV of reset level
+   against 0.26% before. SF1's geometry and a wider TX changed nothing
+   worth their cost, so No. 6 was taken. At the crossings it reads 0.20 mV
+   (ff, 1.71 V, 85 C) and 0.36 mV (ss, 1.89 V, -20 C). Every bench's charges
+   grow by (C_FD + C_added)/C_FD (benches/models/charge_scale.sp), so the
+   full-scale pixel of the reset_step bench reads 226 to 227 mV at the
+   column at every corner. The conversion gain falls from 76 to about
+   25 uV/e- at typical.
+
+1.18 Dark pedestal from the photodiode contact's junction
+   With No. 6 of 1.17 the frame bench read a dark pedestal of -25.5 to
+   -19.5 mV at typical (scratch run with signoff sim, frame bench). In a
+   dark pixel FD fell 16.4 mV between the two sample ends. The PD port's
+   diffusion contact, which LVS needs (8.3), rises to TX's channel
+   potential, about 0.83 V, while TX is high and gives its charge to FD
+   through the channel. After TX falls the model's pin refills it from
+   ground, so each transfer moves about 0.05 fC into FD. With the
+   junction's area zeroed in the extracted netlist FD fell 1.8 mV, and the
+   column read 10.3 mV below VREF against 21.1 mV (scratch copy of the gain
+   bench, typical). The rest of the offset is the lvt sample switch's larger
+   channel charge. The replica follower was lengthened from 0.6 to 0.95 um,
+   which centres the extracted frame's pedestal at -2.8 to +3.3 mV at
+   typical. A tile without the junction would read about 12 mV higher.
+
+1.19 Transfer windows after the front end change
+   The MIM raised FD's reset level by 80 to 90 mV, so TX's windows were
+   mapped again on the reset_step bench (extracted tile, scratch runs), as
+   the levels where the full-scale residue stays within 0.2 mV of its least
+   and the signal within 1% of its plateau. The table lists them with
+   tx_level's divider level.
+
+   ==========================  ================  ==============
+   Condition                   Window            VTXH (divider)
+   ==========================  ================  ==============
+   slow_cold (1.71 V, -20 C)   1.12 to 1.35 V    1.212 V
+   typical (1.80 V, 27 C)      1.10 to 1.45 V    1.275 V
+   fast_hot (1.89 V, 85 C)     1.14 to 1.54 V    1.338 V
+   ff, 1.71 V, 85 C            1.11 to 1.41 V    1.211 V
+   ss, 1.89 V, -20 C           1.19 to 1.49 V    1.339 V
+   ==========================  ================  ==============
+
+   The edges printed as 1.10, 1.11, 1.14, 1.41, 1.49 and 1.54 V are the
+   last levels run, not the edges themselves. The nearest edge is 91 mV
+   below the divider's level at slow_cold, where TX's own threshold spread
+   is 15 to 19 mV rms.
+
+1.20 FD's drift through the exposure
+   In the old pedestal bench FD fell by about 1 mV per microsecond while it
+   floated through the exposure. The cause was the simulator's default
+   gmin of 1 pS across FD's two junctions, 1.3 pA each at 1.3 V. FD fell
+   from 1.323 to 0.866 V in 1 ms at typical with it. The junctions' own
+   leakage at 1.3 V is 1.3 fA at typical and 0.58 pA at fast_hot, TX's off
+   channel 3.4 aA and 0.72 fA, and the kit's models have no gate leakage.
+   The pedestal bench sets gmin to 1e-18, since 1e-15 still doubles the
+   junction leakage at 27 C. The photodiode model's transfer term leaked
+   3.4e-4 of full behind an off gate and drained the well with a 60 us time
+   constant, so it is now gated by TX as the pin is, and its DC path is
+   1e18 ohm, which loses 3e-4 of the charge in 262 ms where 1e15 ohm lost a
+   fifth. The FD reset's end still moves with the exposure, because a soft
+   reset that starts near its end continues from the photodiode reset at
+   short exposures, while after 262 ms at 85 C the junctions have pulled FD
+   down to 0.2 V. It moves by up to 25 mV at fast_hot, which shifts the
+   pedestal by at most 0.3 mV and the gain by at most 0.1%. A 2.5 us FD
+   reset cut the shift to 6 mV but raised FD's reset level to 1.67 V at
+   fast_hot, and no order of the existing lines starts every reset from the
+   same state, so the shift is listed in signoff/pending.
+
+1.21 Pedestal bench reads at 262 ms
+   A time substituted into a measure keeps six digits, so at 262 ms the
+   reads fell past the end of the run. The bench takes each read where a
+   staircase source crosses its next half step. The default reltol moved
+   the gain by 0.24%, and TMAX against no TMAX by 0.17%, so the bench runs
+   at reltol = 1e-4, and rows pedestal_step_limit and gain_step_limit hold
+   the difference that TMAX makes at the shortest exposure.
+
 2 Column amplifier and OTA
 ==========================
 
@@ -359,7 +468,8 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    longer than the read) and releases it at the end of that slot, which
    leaves the exposure less than one slot short. An open count then holds
    the global phase back by the rest. Every exposure equals the setting to
-   the tick, except a setting of zero, which gives the 2.88 us minimum.
+   the tick, except a setting of zero, which gives the 3.00 us minimum
+   (2.88 us before the transfer order of 1.16).
 
 4.6 Held-level checks that never ran
    The testbench first judged the held S/H level in a second process on
@@ -367,6 +477,21 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    count, so no level was ever judged while the count of checks still
    read zero. The check now runs inside the trace process, and the bench
    prints the number of level checks, so a check that stops running shows.
+
+4.7 Frame gain read from the wrong sample
+   With the new order SAMPLE opens twice a frame, before the transfer and
+   at the end of the signal sample. The frame post script took one falling
+   SAMPLE edge per frame, so it read FD volts across the wrong instants and
+   gave a frame gain of 0.22 to 0.79 at typical. It now takes the second
+   edge of each pair, and the gain reads 2.75.
+
+4.8 Model agreement after the charge scale
+   Once the bench charges were scaled for the MIM on FD, the model bench's
+   own pixel deck and the model still used the unscaled 0.15 fC while its
+   transistor chain ran on the scaled one, and the agreement fell from
+   0.09% to 0.82% at typical. The pixel deck now prints the scale and the
+   model runs on the same charge (0.17% at typical, scratch run with signoff
+   sim, model bench).
 
 5 Project
 =========
@@ -423,32 +548,52 @@ tile. The row is a stretch row, printed as missed.
 ========================
 
 ``make crossings`` runs each block's shortest bench once at slow_cold, at
-fast_hot with both supplies at 1.71 V, with ss transistors against low
-passives (1.71 V, -20 C) and with ff transistors against high passives
-(1.89 V, 85 C). The tile and every leaf of the column slice are extracted.
-Every row limit is met at every crossing, and the table gives the figures
-of the last run, made after the column slice was drawn and the photodiode
-model pinned both ways.
+fast_hot with both supplies at 1.71 V, at slow_cold with both at 1.89 V,
+with ss transistors against low passives (1.71 V, -20 C) and with ff
+transistors against high passives (1.89 V, 85 C). The tile and every leaf
+of the column slice are extracted, and tx_level is a schematic. Every row
+limit is met at every crossing. The table gives the figures of the last
+run, made after the transfer order of 1.16 and the front end of 1.17.
 
-=====================  ==========  ============  ============  ============  ========
-Figure                 slow_cold   fast_hot at   ss, low       ff, high      Limit
-                                   1.71 V        passives      passives
-=====================  ==========  ============  ============  ============  ========
-chain_gain, V/V        0.7313      0.7163        0.7238        0.7399        >= 0.50
-settle_ns              748.9       650.3         594.4         815.3         <= 1000
-phase_margin_deg       102.8       93.9          98.6          97.0          >= 60
-sh linearity, mV       0.0032      0.0028        0.0039        0.0021        <= 0.3
-sink at 0.30 V, uA     4.844       4.810         4.844         4.810         >= 4.75
-=====================  ==========  ============  ============  ============  ========
+=====================  ==========  ============  ============  ============  ============  ========
+Figure                 slow_cold   ff, 1.71 V,   ss, 1.89 V,   ss, low       ff, high      Limit
+                                   85 C          -20 C         passives      passives
+=====================  ==========  ============  ============  ============  ============  ========
+chain_gain, V/V        0.7324      0.7278        0.7431        0.7239        0.7468        >= 0.50
+settle_ns              748.9       650.3         725.6         594.4         815.3         <= 1000
+phase_margin_deg       102.8       93.9          100.2         98.6          97.0          >= 60
+sh linearity, mV       0.0032      0.0028        0.0032        0.0039        0.0021        <= 0.3
+sink at 0.30 V, uA     4.844       4.810         4.844         4.844         4.810         >= 4.75
+=====================  ==========  ============  ============  ============  ============  ========
+
+The front end's benches run at the two supply crossings, which the
+readout corners do not reach, against the rows of the crossings
+configuration, as the next table shows.
+
+============================  ==============  ==============  ===============
+Figure                        ff, 1.71 V,     ss, 1.89 V,     Limit
+                              85 C            -20 C
+============================  ==============  ==============  ===============
+reset_rejection, mV           0.209           0.358           <= 0.6
+full-scale signal, mV         222.8           230.8           >= 210
+dark pedestal, 5 settings     +3.9 to +5.8    -4.5 to -3.2    -10 to +10
+gain change, %                -0.03 to 0.00   -0.05 to 0.00   -1 to +1
+VTXH, V                       1.2109          1.3388          1.11 to 1.41,
+                                                              1.19 to 1.49
+VTXH against the law, mV      +25.9           -26.1           -27 to +27
+VTXH droop at a TX edge, mV   25.0            20.7
+============================  ==============  ==============  ===============
 
 ``make power_up`` ramps VPIX, VDDA and VCLAMP from 0 V in 10 us each, in
-all six orders, on the tile, two sinks, one amplifier and one S/H. The
-figure is the largest forward current of any of the 56 pixel junctions,
-read from the kit devices' ibd and ibs (gmin included). It is 0.013 pA at
-typical and 0.27 pA at fast_hot, in the clamp drain, and no pixel node
-falls below ground. The last run, with one column slice per column and the
-drawn leaves, gave the same two figures. With the clamp well on VPIX (a scratch copy) the same
-bench showed 496 uA per clamp junction, which is finding D7.
+all six orders, on the tile, two sinks, one amplifier, one S/H and
+tx_level with its TX driver, at typical, fast_hot and the two supply
+crossings. The figure is the largest forward current of any of the 56 pixel
+junctions, read from the kit devices' ibd and ibs (gmin included). It is
+0.013 pA at typical, 0.27 pA at fast_hot, 0.26 pA at ff, 1.71 V, 85 C and
+0.014 pA at ss, 1.89 V, -20 C, in the clamp drain, and no pixel node falls
+below ground. VTXH comes within 1% of its level 15 to 35 ns after VPIX's
+ramp ends and never rises above it. With the clamp well on VPIX (a scratch
+copy) the same bench showed 496 uA per clamp junction, which is finding D7.
 
 8 Layout
 ========
@@ -504,3 +649,21 @@ bench showed 496 uA per clamp junction, which is finding D7.
    while SEL is low. The column deck now moves X through the real sample
    switch, lets X float and reads both rows 4 us apart, as the frame does,
    and the error is below 0.1% at every corner.
+
+10 TX level
+===========
+
+10.1 Systematic offset of the first cut
+   The first tx_level sat 1.6 to 2.3 mV below its divider tap, which put
+   fast_hot 28.6 mV from VPIX - 0.525 V, outside the 27 mV row. Channel
+   length modulation unbalanced the mirrors by about 4%: the source units
+   sat at 0.53 V against 0.74 V on their diode, the copy device at 0.99 V
+   and the sink units at 1.27 V against 0.81 V. A short divider unit of
+   2.1 kohm raises the tap by 1.95 mV and centres the corner errors at
+   -26.6 to +26.5 mV (scratch runs with signoff sim, tx_level bench).
+
+10.2 Power-up bench refused the pixel
+   The power-up bench names each pixel device's model to read its junction
+   currents, and still named the sample switch nfet_01v8 once it became an
+   nfet_01v8_lvt, so the run failed. The list follows the pixel schematic.
+

@@ -269,3 +269,93 @@ was eased.
        slice is at most 28.0 um wide.
      - frame bench with one slice per column; each leaf's own
        configuration with DRC, LVS and its row on the extracted netlist
+
+4 Fourth round
+==============
+
+The design with its column slice drawn was reviewed by reading its netlists,
+benches and extracted layouts and by simulations of the reset_step,
+pedestal, frame and droop benches on the extracted tile, some with the
+netlist or timing edited in a scratch copy, and the repair plan was read by
+hand calculation. The table lists the findings taken into the design here.
+D33 and D36, the assembled slice and over-exposure, are not built yet. No
+requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D29
+     - The transfer ran under the precharge, so SF1's channel held FD about
+       0.4 V below its reset level while TX was high, TX conducted in its
+       linear region, and a 20 mV reset step moved a dark pixel by 0.60 to
+       0.83 mV.
+     - blocks reset_rejection
+     - X is precharged with FD at its reset level, SAMPLE opens, DRAIN
+       returns high, and TX pulses to VTXH with SF1's source floating
+       (design notes, 1.16).
+     - reset_step dark pixel at every corner, extracted; sequencer
+       testbench order checks
+   * - D30
+     - The PD port's diffusion contact charged to FD's level through the
+       linear TX channel, while the pending row said it moved no charge.
+     - a pending reason that is not true
+     - The pending row states what the junction does under both transfers.
+       With TX saturated it no longer follows FD, and its fixed charge at
+       each transfer is centred by the replica (design notes, 1.18).
+     - the pd_uncontacted row; reset_step dark pixel; frame and pedestal
+       benches
+   * - D31
+     - With the new transfer the full-scale residue was still 0.66 to
+       1.09 mV, from FD's C(V), SF1's gain and, at the hot corners, a sample
+       switch still conducting when the reset sample ended.
+     - blocks reset_rejection
+     - An nfet_01v8_lvt sample switch and a 1 x 1 um MIM on FD, chosen
+       against SF1 and TX variants (design notes, 1.17).
+     - reset_step full-scale and half-scale pixels at every corner and at
+       the two supply crossings
+   * - D32
+     - The photodiode model's transfer term conducted with TX off, so the
+       well drained with a 60 us time constant and the dark pedestal grew
+       with the exposure.
+     - breaks a function users expect, in the bench model
+     - The transfer term is gated by TX, with a short test that the well
+       keeps its charge over 1 ms and that a TX pulse empties it.
+     - tests/test_ppd_hold.py; pedestal bench at 0, 1, 2, 256 and 65535
+       slots, rows dark_pedestal_exposure and gain_exposure, every corner
+   * - D34
+     - .ci/run installed its Python packages into the first python3 on
+       PATH, which an externally managed interpreter refuses.
+     - breaks set-up on a fresh machine
+     - A virtual environment under build/, first on PATH for the run.
+     - .ci/run on a fresh clone with the system interpreter first on PATH
+   * - D35
+     - No fixed TX rail keeps TX saturated at full scale at every corner,
+       while VPIX less 0.525 V fits every window of the tile.
+     - blocks reset_rejection
+     - tx_level, a divider of VPIX buffered onto 101 pF, within 27 mV of
+       that law, and the windows mapped again after the front end change
+       (design notes, 1.19).
+     - tx_level bench, rows tx_level_error, the three window rows,
+       tx_line_settled and tx_channel_mismatch; crossings and power-up runs
+   * - D37
+     - FD drifted by about 1 mV per microsecond while it floated through the
+       exposure, and the soft reset's end followed it.
+     - degrades a function
+     - The drift was the simulator's gmin, which the pedestal bench lowers.
+       The reset's end still moves by up to 25 mV with the exposure at
+       fast_hot, with the pedestal and gain held (design notes, 1.20).
+     - pedestal bench prints FD at the reset and the gain at every
+       setting; the remaining shift stands in signoff/pending
+   * - D38
+     - With FD capacitance added and the bench charges only doubled, the
+       full-scale reset_step pixel fell below 200 mV at slow_cold, so its
+       residue would be judged low.
+     - verification gap
+     - Every bench's charges scale by (C_FD + C_added)/C_FD at the corner.
+     - reset_step prints each pixel's signal, 226 to 227 mV at full scale
