@@ -30,7 +30,7 @@ XMsc5  COL   IBIAS NC  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.073
 XMsm5  NC    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.073 as=0.145 pd=0.79 ps=1.58  $ unit
 
 * VREF replica of SF2 and SEL, dark gate at VCLAMP
-XMrsf  VPIX  VCLAMP RS  VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.9  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ longer than SF2, which centres the dark pedestal
+XMrsf  VPIX  VCLAMP RS  VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.95 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ longer than SF2, which centres the dark pedestal
 XMrsel RS    VPIX  VREF VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the pixel SEL, always on
 
 * replica sink, 5 uA

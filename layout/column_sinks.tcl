@@ -7,7 +7,7 @@ set unit_w       0.5     ;# every sink finger
 set cascode_l    1.0
 set mirror_l     4.0
 set follower_w   1.0     ;# replica SF2
-set follower_l   0.9
+set follower_l   0.95
 set select_w     2.0     ;# replica SEL
 set select_l     0.15
 set pitch        1.4     ;# unit to unit, set by poly spacing
