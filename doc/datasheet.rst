@@ -373,9 +373,14 @@ out the logic and the line drivers.
 
 The frame bench runs the sequencer at two row slots of exposure, and the
 pedestal bench runs the release, the global phase and two reads at the
-shortest exposure (a setting of 0, 2.88 us) and at one and two slots. Both
-hold the dark pedestal within 10 mV at every corner (rows dark_pedestal and
-dark_pedestal_exposure).
+shortest exposure (a setting of 0, 3.00 us) and at 1, 2, 256 and 65535
+slots (262 ms). Both hold the dark pedestal within 10 mV at every corner
+(rows dark_pedestal and dark_pedestal_exposure), and the lit pixel's chain
+gain stays within 0.11% of its shortest-exposure figure (row gain_exposure,
+within 1%). The FD reset's end still moves by up to 25 mV with the
+exposure at fast_hot, because a soft reset that starts near its end
+continues from the photodiode reset, which signoff/pending lists (design
+notes, 1.20).
 
 Under mismatch the amplifier's dark and full-scale levels of one pixel are
 held at three standard deviations about their mean over 16 fixed-seed
@@ -407,11 +412,14 @@ deviations above the mean dark level and 3.9 below the mean full-scale
 level, so in single read about 1e-4 of the pixels clip in the dark and
 4e-5 at full scale, for a Gaussian spread.
 
-The reset-rejection row is missed. With a full-scale pixel in the bench and
-the photodiode pinned in both directions, a 20 mV step in the FD reset level
-moves the output by up to 1.52 mV (slow_cold), against 0.6 mV. Three front
-end changes were tried and recorded, and none met it (design notes, 1.13).
-The row stands in signoff/pending with that figure.
+A 20 mV step in FD's reset level moves the output by at most 0.41 mV
+(slow_cold, full scale), against 0.6 mV. The transfer runs with TX
+saturated at FD's side, the sample switch is an nfet_01v8_lvt that passes
+X's reset level at every corner, and a 1 x 1 um MIM on FD dilutes FD's
+C(V) (design notes, 1.16 and 1.17). The reset_step bench reads a dark pixel,
+one near half swing and one at full scale, 226 to 227 mV at the column at
+every corner, and at the two supply crossings it reads 0.21 and 0.36 mV
+(design notes, 7).
 
 5 Noise
 =======
