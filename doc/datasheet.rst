@@ -633,8 +633,12 @@ table gives their sizes, read from the GDS that ``make layout`` writes.
 
 Each pixel has C2 (Y) and C1 (VSS) as two top plates on one shared metal3
 plate (X), the row lines on metal1 under the plate with a VSS shield on
-metal2 between, and the column line on metal5. PD is the TX source, with
-its generator contact and a label on local interconnect, and no metal1.
+metal2 between, and the column line on metal5. FD's own 1 x 1 um MIM sits
+right of the photodiode window, 1.34 um below the X plate (rule capm.11),
+with FD on its metal3 bottom plate and its top plate on VSS through metal4.
+PD is the TX source, with its generator contact and a label on local
+interconnect, and no metal1. tx_level is not drawn yet, so every readout
+row simulates it from its schematic.
 The sinks are rows of identical 0.5 um fingers, so that their narrow-width
 threshold shifts match.
 

@@ -38,6 +38,7 @@ NETLISTS = {
     "sequencer":     "RTL with the model",
     "sequencer_flow": "routed sequencer",
     "tile_column":   "extracted",
+    "tx_level":      "schematic",
     "sinks_current": "extracted",
     "ota_open_loop": "extracted",
     "network_ratio": "extracted",

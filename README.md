@@ -9,7 +9,9 @@ second follower drives a column line free of reset kTC noise and of the first
 follower's threshold. Each column has a cascoded current sink, a gain-of-four
 switched-capacitor amplifier on a folded-cascode OTA and a bottom-plate
 sample-and-hold. A SystemVerilog row sequencer runs the global reset,
-transfer and row-by-row read. Every block is hand-written SPICE on the
+transfer and row-by-row read. The transfer gate's high level comes from
+tx_level, one per array, which follows VPIX so that TX stays saturated at
+the floating diffusion's side through the whole swing. Every block is hand-written SPICE on the
 sky130A 1.8 V devices and cap_mim_m3_1. The pixel tile and every leaf of a
 column's 28 um readout slice (sink with its VREF replica, capacitor network,
 OTA and S/H) are drawn in Magic Tcl from the kit's device generators.
@@ -37,6 +39,7 @@ The blocks and their files are listed in the table below.
 | Amplifier capacitor network and switches | cells/column_amp_network.sp | COL VREF AZ INCOL INREF OUT INN VDDA VSS |
 | Column amplifier, gain 4 (network and OTA) | cells/column_amp.sp | COL VREF VCM AZ INCOL INREF OUT IBIAS VDDA VSS |
 | Inverting bottom-plate sample-and-hold | cells/column_sh.sp | IN OUT VCMSH VRH SHT SHB SHH VDDA VSS |
+| TX line high rail, one per array | cells/tx_level.sp | VTXH IBIAS VPIX VSS |
 | Row sequencer | logic/row_sequencer.sv | clk rst_n start integration[15:0], rst tx drain_low sample calb row sel_en az incol inref sht shb shh done |
 | Row decoder | logic/row_decoder.sv | row sel_en, sel |
 | Column model | model/readout_column.sv and one file per block | the control lines, light per row, col aout shout |
@@ -182,7 +185,8 @@ Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's
 sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. While rows or parts stand in signoff/pending, the verdict is
 `SIGNOFF OPEN`. `.ci/run` checks for the tools, installs the Python packages
-and calls `make test`.
+into a virtual environment under build/venv, puts it first on PATH and calls
+`make test`.
 
 One bench at one corner runs with
 `signoff sim signoff/readout.toml BENCH --corner typical --samples 0`.

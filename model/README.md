@@ -80,7 +80,7 @@ the default. All values are in SI units. The table lists them.
 | VCLAMP | vclamp | V | 1.40 | clamp level of Y | the bench rail, read at the tile |
 | FD_RESET | fd_reset | V | 1.17 | FD at the end of the reset sample | pixel deck, dark pixel |
 | FD_MIN | fd_min | V | 0.30 | lowest FD, the photodiode pinning level | design value |
-| C_FD | c_fd | F | 1.5e-15 | FD capacitance in the CDS sense | pixel deck, 0.15 fC over its FD volts |
+| C_FD | c_fd | F | 1.5e-15 | FD capacitance in the CDS sense | pixel deck, the lit charge over its FD volts |
 | Q_FULL | q_full | C | 6.0e-15 | photodiode full well | bench photodiode model |
 | A1 | a1 | V/V | 0.87 | SF1 gain from FD volts to X | pixel deck, dark against lit |
 | X_DARK | x_dark | V | 0.60 | X at the end of the reset sample | pixel deck, dark pixel |
@@ -113,12 +113,13 @@ configuration) extracts the parameters at each corner from four short decks on
 the extracted tile and sinks and the schematic amplifier and S/H, then runs the
 model and the transistor chain on the same FD step of about 100 mV and prints
 gain_error_pct, the distance of the model's chain gain from the transistor
-chain's. The OTA comes from the run's netlist, so the bench's cell list must
-hold pixel_tile, column_sinks and ota. The decks are listed below.
+chain's. The OTA and tx_level come from the run's netlist, so the bench's
+cell list must hold pixel_tile, column_sinks, ota and tx_level. The decks are
+listed below.
 
 | Deck | Circuit | Stimulus | Parameters |
 |---|---|---|---|
-| pixel | tile, sinks, 1.5 pF column lines, photodiode models | the pixel phase of the gain bench with 0 and 0.15 fC, then the dark row read | FD_RESET, C_FD, A1, X_DARK, PEDESTAL, COL_OFFSET |
+| pixel | tile, sinks, 1.5 pF column lines, photodiode models, TX driven from tx_level | the pixel phase of the gain bench with 0 and 0.15 fC times the bench charge scale, then the dark row read | FD_RESET, C_FD, A1, X_DARK, PEDESTAL, COL_OFFSET |
 | column | tile, sinks, 1.5 pF column lines | Y clamped and released, SF1's source stepped through the sample switch by each pixel's X fall, SAMPLE opened, both rows read 4 us apart | KY, A2, VREF |
 | amplifier | six column amplifiers with their S/Hs | one row slot of the sequencer at COL - VREF from +150 to -350 mV | AMP_GAIN, AMP_OFFSET, AOUT_MIN, AOUT_MAX, SH_GAIN, SH_OFFSET |
 | chain | tile, sinks, amplifiers in AZ | the gain bench's stimulus | transistor chain gain |
