@@ -55,55 +55,66 @@ Every figure below comes from the CI run of `.ci/run` on a fresh clone, of
 `signoff run signoff/readout.toml` (configuration readout, kind models). The
 pixel tile and every leaf of the column slice (column_sinks,
 column_amp_network, ota, column_sh) are simulated from their extracted
-layouts. Only the kit's standard cells that drive the control lines stay
-schematic, which is why signoff prints some rows as met on the schematic.
-The corners are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -20 C,
-passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows stated at
-85 C run at 85 C at every corner. The read noise is an estimate from .noise
-and kT/C terms, because ngspice has no periodic noise analysis. The margin is
-the worst figure's distance to its limit, as a share of the limit.
+layouts. The kit's standard cells that drive the control lines and
+tx_level, which is not drawn yet, stay schematic, which is why signoff
+prints some rows as met on the schematic. The corners are typical (tt,
+1.80 V, 27 C), slow_cold (ss, 1.71 V, -20 C, passives high) and fast_hot
+(ff, 1.89 V, 85 C, passives low). Rows stated at 85 C run at 85 C at every
+corner. The read noise is an estimate from .noise and kT/C terms, because
+ngspice has no periodic noise analysis. The margin is the worst figure's
+distance to its limit, as a share of the limit.
 
 | Row | Bench | Limit | typical | slow_cold | fast_hot | Margin |
 |---|---|---|---|---|---|---|
-| chain_gain (V/V) | gain | at least 0.50 | 0.738 | 0.731 | 0.731 | 46% |
-| reset_rejection (mV) | reset_step | at most 0.6 | 1.322 | 1.518 | 0.853 | missed, pending |
-| supply_ripple (mV rms) | ripple | at most 2.0 | 0.705 | 0.938 | 0.716 | 53% |
-| linear_swing (mV) | swing | at least 200 | 275 | 253 | 389 | 26% |
-| read_noise at 85 C (uV rms) | noise | at most 550 | 366.9 | 344.9 | 389.4 | 29% |
+| chain_gain (V/V) | gain | at least 0.50 | 0.739 | 0.732 | 0.738 | 46% |
+| reset_rejection (mV) | reset_step | at most 0.6 | 0.321 | 0.422 | 0.190 | 30% |
+| supply_ripple (mV rms) | ripple | at most 2.0 | 0.459 | 0.485 | 0.480 | 76% |
+| linear_swing (mV) | swing | at least 200 | 361 | 272 | 362 | 36% |
+| read_noise at 85 C (uV rms) | noise | at most 550 | 366.3 | 344.4 | 388.7 | 29% |
 | amp_settling (ns) | settle | at most 1000 | 686 | 749 | 646 | 25% |
 | amp_phase_margin (deg) | amp_loop | at least 60 | 98.2 | 102.8 | 92.7 | 55% |
-| column_power (uW) | frame | at most 180 | 69.1 | | | 62% |
-| frame_typical (V/V) | frame | 2.0 to 4.0 | 2.757 | | | 31% |
-| frame (V/V) | frame | 2.0 to 4.0 | 2.757 | 2.751 | 2.700 | 31% |
-| frame_mismatch, 8 samples (V/V) | frame | 2.0 to 4.0 | 2.724 to 2.761 | | | 31% |
-| model_agreement (%) | model | at most 3 | 0.063 | 0.044 | 0.060 | 98% |
+| column_power (uW) | frame | at most 180 | 69.0 | | | 62% |
+| frame_typical (V/V) | frame | 2.0 to 4.0 | 2.750 | | | 31% |
+| frame (V/V) | frame | 2.0 to 4.0 | 2.750 | 2.744 | 2.724 | 31% |
+| frame_mismatch, 8 samples (V/V) | frame | 2.0 to 4.0 | 2.745 to 2.751 | | | 31% |
+| model_agreement (%) | model | at most 3 | 0.174 | 0.152 | 0.189 | 94% |
 | sequencer_bench, failed checks | sequencer | 0 | 0 | | | met |
 | sequencer_reset, unknown outputs | sequencer | 0 | 0 | | | met |
 | sequencer_routed, violations | sequencer_flow | 0 | 0 | | | met |
-| sequencer_setup (ns) | sequencer_flow | at least 0 | +1.087 | | | met |
-| sequencer_hold (ns) | sequencer_flow | at least 0 | +0.137 | | | met |
-| model_chain_gain, own (V/V) | model | at least 0.50 | 0.738 | 0.731 | 0.730 | 46% |
-| exposure_first_frame, own (us) | sequencer | at most 4.0 | 2.88 | | | 28% |
-| exposure_overlapped, own (us) | sequencer | at most 4.0 | 2.88 | | | 28% |
-| dark_level, own (V) | frame | 0.25 to 1.41 | 1.228 to 1.252 | 1.240 to 1.260 | 1.225 to 1.254 | 11% |
-| dark_level_mismatch, own, 16 samples, 3 sigma (V) | frame | 0.25 to 1.41 | 1.094 to 1.375 | | | 2% |
-| full_scale_level, own (V) | frame | 0.25 to 1.41 | 0.428 to 0.452 | 0.440 to 0.460 | 0.425 to 0.454 | 70% |
-| full_scale_level_mismatch, own, 16 samples, 3 sigma (V) | frame | 0.25 to 1.41 | 0.294 to 0.575 | | | 18% |
-| dark_pedestal, own (mV) | frame | -10 to +10 | -4.2 to +2.7 | -1.6 to +4.2 | -4.1 to +4.4 | 56% |
-| dark_pedestal_exposure, own, 0, 1 and 2 slots (mV) | pedestal | -10 to +10 | -1.6 to +3.4 | +1.0 to +4.4 | -1.3 to +2.8 | 56% |
+| sequencer_setup (ns) | sequencer_flow | at least 0 | +1.268 | | | met |
+| sequencer_hold (ns) | sequencer_flow | at least 0 | +0.126 | | | met |
+| model_chain_gain, own (V/V) | model | at least 0.50 | 0.738 | 0.731 | 0.736 | 46% |
+| exposure_first_frame, own (us) | sequencer | at most 4.0 | 3.00 | | | 25% |
+| exposure_overlapped, own (us) | sequencer | at most 4.0 | 3.00 | | | 25% |
+| dark_level, own (V) | frame | 0.25 to 1.41 | 1.233 to 1.254 | 1.240 to 1.257 | 1.221 to 1.246 | 11% |
+| dark_level_mismatch, own, 16 samples, 3 sigma (V) | frame | 0.25 to 1.41 | 1.157 to 1.340 | | | 5% |
+| full_scale_level, own (V) | frame | 0.25 to 1.41 | 0.433 to 0.454 | 0.440 to 0.457 | 0.421 to 0.446 | 68% |
+| full_scale_level_mismatch, own, 16 samples, 3 sigma (V) | frame | 0.25 to 1.41 | 0.356 to 0.540 | | | 42% |
+| dark_pedestal, own (mV) | frame | -10 to +10 | -2.8 to +3.3 | -1.5 to +3.5 | -5.3 to +2.1 | 47% |
+| dark_pedestal_exposure, own, 0 to 65535 slots (mV) | pedestal | -10 to +10 | -0.9 to +0.7 | +0.5 to +1.7 | -2.3 to -0.2 | 78% |
+| gain_exposure, own, against 0 slots (%) | pedestal | -1 to +1 | -0.10 to 0.00 | -0.05 to 0.00 | -0.03 to 0.00 | 90% |
+| pedestal_step_limit, own, TMAX against none (mV) | pedestal | -0.5 to +0.5 | -0.08 | -0.11 | -0.31 | 38% |
+| gain_step_limit, own, TMAX against none (%) | pedestal | -0.2 to +0.2 | +0.002 | -0.004 | -0.000 | 98% |
 | amp_linearity, own (mV) | amp_linearity | at most 0.4 | 0.015 | 0.035 | 0.032 | 91% |
 | sh_linearity, own (mV) | sh_linearity | at most 0.3 | 0.0030 | 0.0032 | 0.0027 | 99% |
-| read_noise_stretch (uV rms) | noise | at most 400 | 366.9 | 344.9 | 389.4 | met (stretch) |
-| droop at 85 C (mV) | droop | at most 1.0 | 13.0 | 10.8 | 15.3 | missed (stretch) |
+| tx_level_error, own (mV) | tx_level | -27 to +27 | -0.01 | +26.48 | -26.57 | 2% |
+| tx_level_window_*, own, one row a corner (V) | tx_level | 1.10 to 1.45, 1.12 to 1.35, 1.14 to 1.54 | 1.275 | 1.211 | 1.338 | 8% |
+| tx_line_settled, own (mV) | tx_level | -1 to +1 | -0.17 | -0.27 | -0.14 | 73% |
+| tx_channel_mismatch, own, 16 samples, 3 sigma (mV) | tx_level | -90 to +90 | -43.0 to +50.6 | | | 44% |
+| read_noise_stretch (uV rms) | noise | at most 400 | 366.3 | 344.4 | 388.7 | met (stretch) |
+| droop at 85 C (mV) | droop | at most 1.0 | 13.9 | 11.9 | 15.8 | missed (stretch) |
 
 The model, sequencer and flow figures are from the column model, the RTL
-with the model in Icarus, and the routed sequencer at 1024 rows (1086 cells,
-20494.7 um2 core, timed at the ss 100 C and ff -40 C Liberty corners with a
+with the model in Icarus, and the routed sequencer at 1024 rows (959 cells,
+19526.2 um2 core, timed at the ss 100 C and ff -40 C Liberty corners with a
 5% derate). The frame bench runs the sequencer at two row slots of exposure,
 with one column slice per column. The pedestal bench runs the release, the
-global phase and two reads at the shortest exposure (2.88 us) and at one and
-two slots. The 4.5 sigma mismatch levels, the figures in electrons and
-decibels and the noise budget are in the datasheet.
+global phase and two reads at the shortest exposure (3.00 us) and at 1, 2,
+256 and 65535 slots. The reset_step bench's full-scale pixel reads 226 to
+227 mV at the column. tx_level's error against VPIX - 0.525 V is set by its
+divider, which tracks VPIX by a ratio, and its level lies inside TX's window
+at every corner and crossing. The 4.5 sigma mismatch levels, the figures in
+electrons and decibels and the noise budget are in the datasheet.
 
 A sensor designer compares the figures in the next table, from the same run
 (model bench for C_FD and the chain gain, noise and swing benches) and from
@@ -112,12 +123,16 @@ the 85 C noise over the corner's conversion gain.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Conversion gain at the pixel output (uV/e-) | 76.0 | 69.8 | 80.8 |
-| Read noise at 85 C (e-) | 4.83 | 4.94 | 4.82 |
-| Charge at 200 mV of pixel output (e-) | 2630 | 2870 | 2470 |
-| Dynamic range at the pixel output (dB) | 57.5 | 57.3 | 60.0 |
+| Conversion gain at the pixel output (uV/e-) | 25.8 | 21.3 | 30.8 |
+| Read noise at 85 C (e-) | 14.2 | 16.2 | 12.6 |
+| Charge at 200 mV of pixel output (e-) | 7750 | 9390 | 6490 |
+| Dynamic range at the pixel output (dB) | 59.9 | 57.9 | 59.4 |
 | Dynamic range at the amplifier's 200 mV (dB) | 54.7 | 55.3 | 54.2 |
 | Frame rate, 1024 rows (frames/s) | 243.8 | | |
+
+The 1 x 1 um MIM on FD that meets reset rejection takes the conversion gain
+from 76 to about 26 uV/e- at typical. Every row is in volts, so none moves,
+while the noise and the full scale in electrons grow about threefold.
 
 Every drawn block has its own configuration (kind analog), with DRC in
 KLayout's deck and Magic's full rules, LVS, and its own row on the extracted
@@ -142,22 +157,25 @@ failures met, the reset-rejection and droop attempts and the crossing table
 are in the design notes, and the review findings with their covering runs in
 the design review, both under doc/.
 
-Four items stand in signoff/pending, which CI prints:
+Four items stand in signoff/pending, which CI prints. No row of the
+specification is among them, so `signoff run signoff/readout.toml` ends
+SIGNOFF PASS.
 
-- reset_rejection is missed. With a full-scale pixel in the bench and the
-  photodiode model pinned in both directions, a 20 mV reset step moves the
-  output by up to 1.52 mV (slow_cold). Three recorded front end changes did
-  not meet 0.6 mV (design notes, 1.13), so the row stays pending with its
-  best figure.
 - The droop stretch row is missed after three recorded attempts (best
-  13.7 mV), because the junction leakage of Y and X at 85 C is 20 to 30
-  times what 1 mV in 5 ms allows.
+  13.7 mV, 15.8 mV in the last run), because the junction leakage of Y and
+  X at 85 C is 20 to 30 times what 1 mV in 5 ms allows.
 - The S/H bench also runs the old sequence that closes SHB again for the
   hold, and that sequence stays inside the 0.3 mV bound (0.07 to 0.17 mV),
   so the bench does not show it failing. It is a listed miss.
 - PD is still drawn with the generator's diffusion contact, because signoff's
-  LVS cannot read a port label on bare diffusion. That is a tool row, and
-  the mcon and the metal1 pad are gone.
+  LVS cannot read a port label on bare diffusion. That is a tool row. The
+  contact's junction gives FD about 0.05 fC at each transfer, which the
+  replica is centred on, so a tile without it would read a dark pedestal
+  about 12 mV higher.
+- The FD reset's end still moves with the exposure, by up to 25 mV at
+  fast_hot, while the dark pedestal and the gain stay within 0.3 mV and
+  0.1%. No timing of the present pixel starts every reset from the same
+  state (design notes, 1.20).
 
 ## 3 Use
 
