@@ -353,7 +353,8 @@ The conditions are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V,
 -20 C, resistors and capacitors high) and fast_hot (ff, 1.89 V, 85 C, low).
 Rows stated at 85 C run at 85 C at every corner, and mismatch runs draw 8
 fixed-seed samples at typical for the frame gain and 16 for the dark and
-full-scale levels, whose rows hold the mean and three standard deviations. Every figure in the tables below comes from
+full-scale levels and for TX's channel offset, whose rows hold the mean and
+three standard deviations. Every figure in the tables below comes from
 the last CI run of ``signoff run`` on the configuration named in the
 table's title, and the netlist column says whether it was simulated on the
 model, the schematic, the extracted layout or the routed logic. Where a row
@@ -397,20 +398,20 @@ the readout run of CI on a fresh clone.
      - 3 sigma
      - 4.5 sigma
    * - Dark
-     - 1.235 V
-     - 1.094 to 1.375 V
-     - 1.024 to 1.446 V
+     - 1.248 V
+     - 1.157 to 1.340 V
+     - 1.112 to 1.385 V
    * - Full scale, 200 mV at the column
-     - 0.435 V
-     - 0.294 to 0.575 V
-     - 0.224 to 0.646 V
+     - 0.448 V
+     - 0.356 to 0.540 V
+     - 0.310 to 0.586 V
 
-The standard deviation is 47 mV, mostly SF2 against its replica. At 4.5
-sigma both ends leave the amplifier's 0.25 to 1.41 V range, by 36 mV at the
-dark end and 26 mV at full scale. The range's ends lie 3.7 standard
-deviations above the mean dark level and 3.9 below the mean full-scale
-level, so in single read about 1e-4 of the pixels clip in the dark and
-4e-5 at full scale, for a Gaussian spread.
+The standard deviation is 30 mV, mostly SF2 against its replica. At 4.5
+sigma both ends stay inside the amplifier's 0.25 to 1.41 V range, by 25 mV
+at the dark end and 60 mV at full scale. The range's ends lie 5.3 standard
+deviations above the mean dark level and 6.5 below the mean full-scale
+level, so in single read fewer than 1e-7 of the pixels clip, for a Gaussian
+spread.
 
 A 20 mV step in FD's reset level moves the output by at most 0.41 mV
 (slow_cold, full scale), against 0.6 mV. The transfer runs with TX
@@ -446,32 +447,32 @@ on a fresh clone, noise bench, extracted tile and sinks).
      - Bench, typical
    * - C1, C2, Cp
      - 60, 60, 3 fF
-     - 73.95, 64.65, 4.03 fF
-     - 83.68, 74.34, 4.06 fF
+     - 73.95, 64.64, 4.16 fF
+     - 83.68, 74.34, 4.19 fF
    * - A2
      - 0.85
      - 0.8746
      - 0.8694
    * - kT/C on Y, upper bound
      - 328 uV
-     - 313.4 uV
-     - 293.4 uV
+     - 312.8 uV
+     - 292.9 uV
    * - kT/C on X
      - 226 uV
-     - 207.7 uV
-     - 195.9 uV
+     - 207.1 uV
+     - 195.5 uV
    * - SF1 flicker through the CDS interval
      - 50 uV
+     - 4.6 uV
      - 4.7 uV
-     - 4.8 uV
    * - SF2, SEL and sink
      - 200 uV
      - 101.5 uV
      - 100.8 uV
    * - Total, root sum of squares
      - 449 uV
-     - 389.4 uV
-     - 366.9 uV
+     - 388.7 uV
+     - 366.3 uV
 
 The bench's capacitances are larger than the hand budget's because C1 also
 sees the sample switch and the wiring, and C2 its fringe. The follower
@@ -500,34 +501,34 @@ setting up to the read's length).
      - typical
      - slow_cold
      - fast_hot
-   * - C_FD (extracted)
-     - 1.56 fF
-     - 1.68 fF
-     - 1.45 fF
+   * - C_FD (extracted, with its MIM)
+     - 4.59 fF
+     - 5.51 fF
+     - 3.84 fF
    * - Conversion gain at FD
-     - 102.9 uV/e-
-     - 95.5 uV/e-
-     - 110.6 uV/e-
+     - 34.9 uV/e-
+     - 29.1 uV/e-
+     - 41.8 uV/e-
    * - Conversion gain at the pixel output
-     - 76.0 uV/e-
-     - 69.8 uV/e-
-     - 80.8 uV/e-
+     - 25.8 uV/e-
+     - 21.3 uV/e-
+     - 30.8 uV/e-
    * - Read noise at 85 C
-     - 4.83 e- (366.9 uV)
-     - 4.94 e- (344.9 uV)
-     - 4.82 e- (389.4 uV)
+     - 14.2 e- (366.3 uV)
+     - 16.2 e- (344.4 uV)
+     - 12.6 e- (388.7 uV)
    * - Charge at 200 mV of pixel output
-     - 2630 e-
-     - 2870 e-
-     - 2470 e-
+     - 7750 e-
+     - 9390 e-
+     - 6490 e-
    * - Linear swing
-     - 3620 e- (275 mV)
-     - 3620 e- (253 mV)
-     - 4820 e- (389 mV)
+     - 14000 e- (361 mV)
+     - 12800 e- (272 mV)
+     - 11800 e- (362 mV)
    * - Dynamic range at the pixel output
-     - 57.5 dB
-     - 57.3 dB
-     - 60.0 dB
+     - 59.9 dB
+     - 57.9 dB
+     - 59.4 dB
    * - Dynamic range at the amplifier's 200 mV
      - 54.7 dB
      - 55.3 dB
@@ -539,9 +540,14 @@ setting up to the read's length).
 
 The conversion gain is taken at each corner's own temperature, while the
 noise row runs at 85 C, so the electron figures at typical and slow_cold
-carry that difference. The conversion gain is high because FD carries only
-its junctions, SF1's gate and its wiring. Every row of the specification is
-in volts, so a lower conversion gain would cost none of them.
+carry that difference. FD carries a 1 x 1 um MIM beside its junctions,
+SF1's gate and its wiring, which dilutes FD's C(V) for reset rejection
+(section 4) and takes the conversion gain from 76 to about 26 uV/e- at
+typical. Every row of the specification is in volts, so none of them moves,
+while the read noise and the full scale in electrons grow about threefold.
+The reset_step bench's full-scale pixel, 9017 e- at typical, gives
+25.2 uV/e- at the column, 2% below the small-signal figure above because
+the chain is measured there at 227 mV.
 
 6 Column amplifier
 ==================
@@ -580,8 +586,8 @@ the output must stay monotonic. The plot is the swing bench at typical.
 The column model gives the transfer curve over 81 levels, from dark to twice
 the charge that moves the column line by 200 mV, on the parameters that the
 model bench extracted at typical (``make model_transfer``, run after the
-CI run on the same sources). The amplifier clips at 0.393 V of FD, where
-the S/H reaches 1.677 V from a dark level of 0.569 V. Below the clip the
+CI run on the same sources). The amplifier clips at 0.400 V of FD, where
+the S/H reaches 1.677 V from a dark level of 0.560 V. Below the clip the
 model is linear, and its S/H output spans 1.11 V within 1%.
 
 .. image:: model_transfer.png
@@ -684,20 +690,20 @@ the figures (the readout run of CI on a fresh clone, model bench).
      - fast_hot
    * - Model chain gain (V/V)
      - 0.7380
-     - 0.7309
-     - 0.7303
+     - 0.7311
+     - 0.7364
    * - Transistor chain gain (V/V)
-     - 0.7385
-     - 0.7312
-     - 0.7308
+     - 0.7393
+     - 0.7322
+     - 0.7378
    * - Model error (%), at most 3
-     - 0.063
-     - 0.044
-     - 0.060
+     - 0.174
+     - 0.152
+     - 0.189
    * - A1, KY, A2
-     - 0.8843, 0.9396, 0.8882
-     - 0.8742, 0.9469, 0.8830
-     - 0.8830, 0.9348, 0.8848
+     - 0.8866, 0.9381, 0.8873
+     - 0.8763, 0.9455, 0.8823
+     - 0.8926, 0.9328, 0.8845
    * - AMP_GAIN, SH_GAIN
      - 3.994, 0.9436
      - 3.994, 0.9493
@@ -721,11 +727,11 @@ dark to 80% of full scale. The table lists what it checks and how often
      - Count
      - Failed
    * - Edge order and length of every global step and row read
-     - 1770
+     - 2190
      - 0
    * - Switches that must not be on together, and global edges in row gaps,
        on every tick
-     - 34729
+     - 34687
      - 0
    * - Each row read once per frame, in order, and done after the last row
      - 135
@@ -734,15 +740,19 @@ dark to 80% of full scale. The table lists what it checks and how often
        overlapped frames
      - 5 and 10
      - 0
+   * - Exposure equal to the setting to the tick, or to the 150-tick
+       minimum, every frame
+     - 30
+     - 0
    * - Held S/H level against the light and exposure the row was given,
        within 2 mV
      - 120
      - 0
 
-The worst exposure error is 2.88 us, at a setting of zero. The reset test
+The worst exposure error is 3.00 us, at a setting of zero. The reset test
 asserts rst_n from the first instant and again in the middle of a read, off
 the clock edge, and looks at every output bit each nanosecond. It found no
-unknown output in 64349 looks, and every line sat at its idle level while
+unknown output in 64109 looks, and every line sat at its idle level while
 reset was held.
 
 The sequencer goes through the kit's stock OpenROAD flow for 1024 rows at
@@ -758,15 +768,15 @@ clone, sequencer_flow bench).
    * - Figure
      - Value
    * - Cells, fill and tap cells left out
-     - 1086
+     - 959
    * - Core area
-     - 20494.7 um2
+     - 19526.2 um2
    * - Routing violations
      - 0
    * - Worst setup slack, both corners
-     - +1.087 ns
+     - +1.268 ns
    * - Worst hold slack, both corners
-     - +0.137 ns
+     - +0.126 ns
 
 11 Verification
 ===============
@@ -796,4 +806,10 @@ project, which must then fail the named row.
      - sequencer_bench
 
 The stretch row droop stays missed after three recorded attempts, with a
-best figure of 13.7 mV against 1 mV.
+best figure of 13.7 mV against 1 mV (15.8 mV at fast_hot in the last run).
+
+``make crossings`` and ``make power_up`` ran once outside CI on the sources
+of the last CI run. Every row is met at the five crossings, and the front
+end's rows at the two supply crossings (design notes, section 7). The
+photodiode bench model has its own test, which checks that a dark well keeps
+a preset charge behind an off TX for 1 ms and that a TX pulse empties it.
