@@ -650,6 +650,17 @@ copy) the same bench showed 496 uA per clamp junction, which is finding D7.
    switch, lets X float and reads both rows 4 us apart, as the frame does,
    and the error is below 0.1% at every corner.
 
+9.2 Testbench schedule that ran backwards
+   When the column model's testbench moved to the new transfer order, the
+   end of its light was placed before the FD reset in the code but after it
+   in time, so every later wait asked for a time already passed. Icarus 13
+   ran those waits as zero delays, and the model's instant equations still
+   gave the expected levels, so the tests passed with the whole global phase
+   at one instant. The light now ends in its place, after the precharge
+   starts, and a wait for a past time stops the testbench. The model bench's
+   figures did not change (scratch runs with signoff sim, model bench, three
+   corners).
+
 10 TX level
 ===========
 

@@ -58,7 +58,10 @@ module readout_column_tb;
             light[row] = on ? photocurrent[row] : 0.0;
     endtask
 
+    // A time already passed is a slip in the schedule, not a zero delay.
     task automatic wait_until(input realtime when);
+        if (when < $realtime)
+            $fatal(1, "wait_until(%0.1f) at %0.1f ns", when, $realtime);
         #(when - $realtime);
     endtask
 
@@ -76,7 +79,6 @@ module readout_column_tb;
         wait_until(20.0);    {rst, tx} = 2'b11;
         wait_until(900.0);   rst = 1'b0;
         wait_until(1020.0);  tx = 1'b0; shine(1'b1);
-        wait_until(5800.0);  shine(1'b0);
 
         // FD reset and reset sample
         wait_until(3000.0);  rst = 1'b1;
@@ -90,6 +92,7 @@ module readout_column_tb;
 
         // precharge with FD at its reset level, isolate, transfer
         wait_until(5740.0);  drain_low = 1'b1;
+        wait_until(5800.0);  shine(1'b0);
         wait_until(5940.0);  sample = 1'b0;
         wait_until(5960.0);  drain_low = 1'b0;
         wait_until(5980.0);  tx = 1'b1;

@@ -139,23 +139,26 @@ corner).
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| C_FD (fF) | 1.500 | 1.615 | 1.401 |
-| FD_RESET (V) | 1.318 | 1.087 | 1.579 |
-| A1 | 0.8828 | 0.8725 | 0.8868 |
-| X_DARK (V) | 0.863 | 0.585 | 1.177 |
-| KY | 0.9398 | 0.9470 | 0.9347 |
-| PEDESTAL (mV) | -24.8 | -19.5 | -33.4 |
-| A2 | 0.8870 | 0.8823 | 0.8839 |
-| VREF (V) | 0.636 | 0.592 | 0.681 |
-| COL_OFFSET (mV) | 6.8 | 2.8 | 12.0 |
-| AMP_GAIN | 3.995 | 3.996 | 3.994 |
-| AMP_OFFSET (mV) | -7.8 | -4.9 | -11.7 |
-| AOUT_MIN, AOUT_MAX (V) | 0.045, 1.694 | 0.036, 1.641 | 0.056, 1.702 |
-| SH_GAIN | 0.9386 | 0.9450 | 0.9310 |
-| SH_OFFSET (mV) | -0.27 | -0.21 | -0.33 |
-| model chain gain (V/V) | 0.7359 | 0.7291 | 0.7327 |
-| transistor chain gain (V/V) | 0.7365 | 0.7295 | 0.7332 |
-| gain_error_pct (%) | 0.087 | 0.048 | 0.074 |
+| C_FD (fF) | 4.588 | 5.509 | 3.838 |
+| FD_RESET (V) | 1.368 | 1.135 | 1.635 |
+| A1 | 0.8866 | 0.8763 | 0.8926 |
+| X_DARK (V) | 0.914 | 0.634 | 1.235 |
+| KY | 0.9381 | 0.9455 | 0.9328 |
+| PEDESTAL (mV) | -19.4 | -12.0 | -29.2 |
+| A2 | 0.8873 | 0.8823 | 0.8845 |
+| VREF (V) | 0.627 | 0.585 | 0.670 |
+| COL_OFFSET (mV) | 15.7 | 9.8 | 22.8 |
+| AMP_GAIN | 3.994 | 3.994 | 3.993 |
+| AMP_OFFSET (mV) | -8.5 | -5.5 | -12.7 |
+| AOUT_MIN, AOUT_MAX (V) | 0.052, 1.707 | 0.043, 1.649 | 0.063, 1.717 |
+| SH_GAIN | 0.9436 | 0.9493 | 0.9369 |
+| SH_OFFSET (mV) | -0.30 | -0.25 | -0.37 |
+| model chain gain (V/V) | 0.7380 | 0.7311 | 0.7364 |
+| transistor chain gain (V/V) | 0.7393 | 0.7322 | 0.7378 |
+| gain_error_pct (%) | 0.174 | 0.152 | 0.189 |
+
+C_FD includes the pixel's 1 x 1 um MIM. The figures are from the readout
+run of CI on a fresh clone, model bench.
 
 ## 5 Use
 
@@ -169,7 +172,7 @@ parameters of each corner to model_parameters.json in its run folder.
 `make model_transfer` runs the model bench at typical and then the model over
 81 charges from dark to twice the charge of 200 mV at the column line, and
 writes build/model/transfer.csv and doc/model_transfer.png. At typical the
-amplifier clips above 0.367 V of FD volts, and below it the column and held
+amplifier clips above 0.400 V of FD volts, and below it the column and held
 levels lie on their straight lines to within a microvolt, since the model is
 linear until it clips. `MODEL_PARAMETERS=PATH` takes the parameters of an
 earlier bench run instead.
