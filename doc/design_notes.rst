@@ -653,10 +653,10 @@ copy) the same bench showed 496 uA per clamp junction, which is finding D7.
 9.2 Testbench schedule that ran backwards
    When the column model's testbench moved to the new transfer order, the
    end of its light was placed before the FD reset in the code but after it
-   in time, so every later wait asked for a time already passed. Icarus 13
-   ran those waits as zero delays, and the model's instant equations still
-   gave the expected levels, so the tests passed with the whole global phase
-   at one instant. The light now ends in its place, after the precharge
+   in time, so every later wait asked for a time already passed. The tests
+   still passed under Icarus 13, since the model's equations act at once on
+   each edge, while under the older Icarus 12 in /usr/bin three of them
+   fail. The light now ends in its place, after the precharge
    starts, and a wait for a past time stops the testbench. The model bench's
    figures did not change (scratch runs with signoff sim, model bench, three
    corners).
