@@ -655,11 +655,12 @@ copy) the same bench showed 496 uA per clamp junction, which is finding D7.
    end of its light was placed before the FD reset in the code but after it
    in time, so every later wait asked for a time already passed. The tests
    still passed under Icarus 13, since the model's equations act at once on
-   each edge, while under the older Icarus 12 in /usr/bin three of them
-   fail. The light now ends in its place, after the precharge
+   each edge. The light now ends in its place, after the precharge
    starts, and a wait for a past time stops the testbench. The model bench's
    figures did not change (scratch runs with signoff sim, model bench, three
-   corners).
+   corners). Under the older Icarus 12 in /usr/bin three of the model's
+   tests fail, before and after this change, for a reason not traced. The
+   project runs the Icarus 13 that PATH gives.
 
 10 TX level
 ===========
