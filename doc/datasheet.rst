@@ -620,7 +620,7 @@ table gives their sizes, read from the GDS that ``make layout`` writes.
      - 28.0 x 28.0 um
      - four identical pixels
    * - column_sinks, one column
-     - 23.2 x 13.5 um
+     - 23.2 x 13.8 um
      - sink, replica sink and bias as interleaved 0.5 um units with dummies
    * - column_amp_network
      - 28.0 x 79.7 um
@@ -634,8 +634,8 @@ table gives their sizes, read from the GDS that ``make layout`` writes.
      - 28.0 x 33.4 um
      - one 1 pF plate, OUT kept about 9 um from SHT and SHB
    * - column slice, the four leaves stacked
-     - 28.0 x 180.7 um
-     - 5059 um2
+     - 28.0 x 181.0 um
+     - 5069 um2
 
 Each pixel has C2 (Y) and C1 (VSS) as two top plates on one shared metal3
 plate (X), the row lines on metal1 under the plate with a VSS shield on

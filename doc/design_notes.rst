@@ -296,7 +296,9 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    bench, typical). The rest of the offset is the lvt sample switch's larger
    channel charge. The replica follower was lengthened from 0.6 to 0.95 um,
    which centres the extracted frame's pedestal at -2.8 to +3.3 mV at
-   typical. A tile without the junction would read about 12 mV higher.
+   typical, and column_sinks grew from 13.45 to 13.8 um in height. At
+   0.9 um fast_hot read -9.4 mV. A tile without the junction would read
+   about 12 mV higher.
 
 1.19 Transfer windows after the front end change
    The MIM raised FD's reset level by 80 to 90 mV, so TX's windows were

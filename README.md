@@ -148,8 +148,8 @@ PASS in the same CI run.
 | gain_ratio, Cs/Cf from a charge measurement | column_amp_network | 3.98 to 4.02 | 3.999 | 3.999 | 3.999 |
 | sh_linearity, S/H alone (mV) | column_sh | at most 0.3 | 0.0031 | 0.0033 | 0.0026 |
 
-The tile is 28.0 x 28.0 um. A column's slice is 28.0 um wide and 180.7 um
-tall (5059 um2): column_sinks 23.2 x 13.5 um, column_amp_network 28.0 x
+The tile is 28.0 x 28.0 um. A column's slice is 28.0 um wide and 181.0 um
+tall (5069 um2): column_sinks 23.2 x 13.8 um, column_amp_network 28.0 x
 79.7 um, ota 27.4 x 54.2 um and column_sh 28.0 x 33.4 um, stacked from the
 array edge. Their layouts are in doc/layout_*.png, and a typical frame is in
 doc/frame_typical.png (the same run, frame bench, typical). The design
