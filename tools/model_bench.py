@@ -31,7 +31,6 @@ COLUMN_LOAD  = 1.5e-12     # F, the array's column line
 SH_LOAD      = 50e-15      # F, next stage on the S/H output
 DRIVER       = "1k"
 
-
 # COL - VREF at the amplifier, V: the linear levels, then one beyond each end
 AMP_LEVELS   = [0.0, -0.05, -0.10, -0.15]
 AMP_HIGH     = 0.15
