@@ -51,6 +51,43 @@ abridge [D] [in] pixel_bridge
 xline in LINE VTXH IBIAS VPIX VSS tx_line
 .ends tx_driver
 
+* ---------------------------------------------------------------- array TX
+* One TX row of 1024 pixels, 14.3 mm of metal1 0.3 um wide, as eight
+* sections. The 6.5 pF covers the tile's TX capacitance (tx_load) and the
+* route from the driver to the array edge.
+.subckt tx_row_line NEAR FAR VSS
+.param crow=6.5p
+R1 NEAR L1  sky130_fd_pr__res_generic_m1 w=0.3 l=1792
+C1 L1   VSS {crow/8}
+R2 L1   L2  sky130_fd_pr__res_generic_m1 w=0.3 l=1792
+C2 L2   VSS {crow/8}
+R3 L2   L3  sky130_fd_pr__res_generic_m1 w=0.3 l=1792
+C3 L3   VSS {crow/8}
+R4 L3   L4  sky130_fd_pr__res_generic_m1 w=0.3 l=1792
+C4 L4   VSS {crow/8}
+R5 L4   L5  sky130_fd_pr__res_generic_m1 w=0.3 l=1792
+C5 L5   VSS {crow/8}
+R6 L5   L6  sky130_fd_pr__res_generic_m1 w=0.3 l=1792
+C6 L6   VSS {crow/8}
+R7 L6   L7  sky130_fd_pr__res_generic_m1 w=0.3 l=1792
+C7 L7   VSS {crow/8}
+R8 L7   FAR sky130_fd_pr__res_generic_m1 w=0.3 l=1792
+C8 FAR  VSS {crow/8}
+.ends tx_row_line
+
+* The 1024 rows of a 1024 x 1024 array on one tx_level rail, each row with
+* its own kit buffer. The bench's row is simulated, with its pixel at the far
+* end, and the other 1023 rows are identical copies, so their rail current
+* is the simulated row's scaled by F.
+.subckt tx_array_line D TX VTXH IBIAS VPIX VSS
+.param rows=1024
+Xlevel VTXH IBIAS VPIX VSS tx_level
+Vrow   VTXH VTXROW 0
+xcell  D VSS VSS VTXROW VTXROW out sky130_fd_sc_hd__buf_4
+Frows  VTXH VSS Vrow {rows - 1}
+Xline  out TX VSS tx_row_line
+.ends tx_array_line
+
 * ---------------------------------------------------------------- column lines
 
 .subckt column_driver D LINE VDRVA VSS
