@@ -51,7 +51,7 @@ doc/layout_%.png: build/layout/%.gds tools/layout_png.py
 CROSSINGS      = signoff/crossings/crossings.toml
 CROSS_BENCHES  = gain settle amp_loop sh_linearity sinks_current
 CROSS_CORNERS  = slow_cold fast_hot_low_supply slow_cold_high_supply slow_low_passives fast_high_passives
-FRONT_BENCHES  = reset_step pedestal tx_level
+FRONT_BENCHES  = reset_step pedestal tx_level tx_array
 FRONT_CORNERS  = fast_hot_low_supply slow_cold_high_supply
 POWER_CORNERS  = typical fast_hot fast_hot_low_supply slow_cold_high_supply
 

@@ -55,7 +55,6 @@ Btxl    vtxp    ibtxl  I = 4u*tanh(max(v(vtxp, ibtxl), 0)/0.1)
 * ---------------------------------------------------------------- control lines at idle
 * kit buffers on the line supplies, inputs tied to their idle level
 Xrst    0     0 0 vdrvp vdrvp rst    sky130_fd_sc_hd__buf_4
-Xtx     0     0 0 vtxh  vtxh  tx     sky130_fd_sc_hd__buf_4  $ on the tx_level rail
 Xdrain  vdrvp 0 0 vdrvp vdrvp drain  sky130_fd_sc_hd__buf_4
 Xsample 0     0 0 vdrvp vdrvp sample sky130_fd_sc_hd__buf_4
 Xcalb   vdrvp 0 0 vdrvp vdrvp calb   sky130_fd_sc_hd__buf_4
@@ -68,8 +67,12 @@ Xsht    0     0 0 vdrva vdrva sht    sky130_fd_sc_hd__buf_4
 Xshb    0     0 0 vdrva vdrva shb    sky130_fd_sc_hd__buf_4
 Xshh    vdrva 0 0 vdrva vdrva shh    sky130_fd_sc_hd__buf_4
 
-* ---------------------------------------------------------------- TX high rail
+* ---------------------------------------------------------------- TX level and row driver
+* The other 1023 rows' drivers draw their gate current from VTXH through F.
 Xtxl    vtxh  ibtxl vtxp 0 tx_level
+Vtxrow  vtxh  vtxrow 0
+Ftxrows vtxh  0 Vtxrow 1023
+Xtx     0     tx vtxrow vtxp 0 tx_driver
 
 * ---------------------------------------------------------------- photodiodes, dark
 .include $ROOT/benches/models/ppd.sp

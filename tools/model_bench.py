@@ -90,7 +90,7 @@ def pixel_deck(header, netlist, nodes):
                              (3.5e-6, "{vpix}"), (3.5e-6 + edge, 0)])
         + "Vtx tx_d 0 PWL(0 0 20n 0 22n {vpix} 1.02u {vpix} 1.022u 0 5.98u 0 5.982u {vpix}"
         + " 6.48u {vpix} 6.482u 0)\n"
-        + "\n* TX from the kit buffer on the tx_level rail, with its own VPIX source\n"
+        + "\n* TX from the row driver and tx_level, with their own VPIX source\n"
         + ".include $ROOT/benches/models/line_drivers.sp\n"
         + "Vpixtx vpixtx 0 {vpix}\nIbtx vpixtx ibtx 4u\n"
         + "Xtxline tx_d tx vtxh ibtx vpixtx 0 tx_line\n"
@@ -238,7 +238,8 @@ def chain_deck(header, netlist, nodes):
 def check_netlist(netlist):
     """The decks take every leaf cell from the netlist."""
     text = netlist.read_text().lower()
-    for cell in ("pixel_tile", "column_sinks", "ota", "column_amp_network", "column_sh", "tx_level"):
+    for cell in ("pixel_tile", "column_sinks", "ota", "column_amp_network", "column_sh", "tx_level",
+                 "tx_driver"):
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE):
             raise RuntimeError(f"{netlist}: no subcircuit {cell}; the bench's cell list must hold it")
 

@@ -34,24 +34,7 @@ Rline out LINE 1k
 Cline LINE VSS 2p
 .ends pixel_driver_inverting
 
-* TX's high rail is VTXH from tx_level, one per array, so the line's charge
-* at each rising edge comes from tx_level's capacitor and output stage. D is
-* a 0 to VPIX control, above the cell's rail, which its gates take. VPIX
-* feeds tx_level alone, so a deck that counts its VPIX source as column power
-* gives tx_line a source of its own.
-.subckt tx_line D TX VTXH IBIAS VPIX VSS
-Xlevel VTXH IBIAS VPIX VSS tx_level
-xcell  D VSS VSS VTXH VTXH out sky130_fd_sc_hd__buf_4
-Rline  out TX 1k
-Cline  TX VSS 2p
-.ends tx_line
-
-.subckt tx_driver D LINE VTXH IBIAS VPIX VSS
-abridge [D] [in] pixel_bridge
-xline in LINE VTXH IBIAS VPIX VSS tx_line
-.ends tx_driver
-
-* ---------------------------------------------------------------- array TX
+* ---------------------------------------------------------------- TX row
 * One TX row of 1024 pixels, 14.3 mm of metal1 0.3 um wide, as eight
 * sections. The 6.5 pF covers the tile's TX capacitance (tx_load) and the
 * route from the driver to the array edge.
@@ -75,18 +58,27 @@ R8 L7   FAR sky130_fd_pr__res_generic_m1 w=0.3 l=1792
 C8 FAR  VSS {crow/8}
 .ends tx_row_line
 
-* The 1024 rows of a 1024 x 1024 array on one tx_level rail, each row with
-* its own kit buffer. The bench's row is simulated, with its pixel at the far
-* end, and the other 1023 rows are identical copies, so their rail current
-* is the simulated row's scaled by F.
-.subckt tx_array_line D TX VTXH IBIAS VPIX VSS
+* ---------------------------------------------------------------- TX lines
+* tx_level sets VTXH for the 1024 rows of a 1024 x 1024 array, each row with
+* its own tx_driver. The bench's row is simulated with its pixel at the far
+* end, and the other 1023 rows are identical copies that pulse with it, so
+* the current that their followers' gates draw from VTXH is the simulated
+* row's scaled by F. D is a 0 to VPIX control. VPIX feeds tx_level and the
+* simulated driver alone, so a deck that counts its VPIX source as column
+* power gives tx_line a source of its own.
+.subckt tx_line D TX VTXH IBIAS VPIX VSS
 .param rows=1024
 Xlevel VTXH IBIAS VPIX VSS tx_level
 Vrow   VTXH VTXROW 0
-xcell  D VSS VSS VTXROW VTXROW out sky130_fd_sc_hd__buf_4
 Frows  VTXH VSS Vrow {rows - 1}
-Xline  out TX VSS tx_row_line
-.ends tx_array_line
+Xdrv   D NEAR VTXROW VPIX VSS tx_driver
+Xline  NEAR TX VSS tx_row_line
+.ends tx_line
+
+.subckt bridged_tx_line D LINE VTXH IBIAS VPIX VSS
+abridge [D] [in] pixel_bridge
+xline in LINE VTXH IBIAS VPIX VSS tx_line
+.ends bridged_tx_line
 
 * ---------------------------------------------------------------- column lines
 

@@ -47,7 +47,7 @@ ashh_hold   [d_shh  reset_on] d_shh_idle  reset_hold
 
 * pixel lines at VPIX
 xrst        d_rst       RST    VDRVP VSS pixel_driver
-xtx         d_tx        TX     VTXH IBTX VPIXTX VSS tx_driver
+xtx         d_tx        TX     VTXH IBTX VPIXTX VSS bridged_tx_line
 xdrain      d_drain_low DRAIN  VDRVP VSS pixel_driver_inverting
 xsample     d_sample    SAMPLE VDRVP VSS pixel_driver
 xcalb       d_calb_idle CALB   VDRVP VSS pixel_driver
