@@ -22,7 +22,7 @@ frame: cosim layout
 
 # ---------------------------------------------------------------- layout
 # Each drawn block is one Magic Tcl script that writes build/layout/CELL.gds.
-LAYOUTS = column_sinks pixel_tile ota column_amp_network column_sh
+LAYOUTS = column_sinks pixel_tile ota column_amp_network column_sh tx_driver
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -138,7 +138,8 @@ characteristics:
 	    signoff/column_sinks.toml=$(SIGNOFF_RUNS)/column_sinks/spec/values.csv \
 	    signoff/ota.toml=$(SIGNOFF_RUNS)/ota/spec/values.csv \
 	    signoff/column_amp_network.toml=$(SIGNOFF_RUNS)/column_amp_network/spec/values.csv \
-	    signoff/column_sh.toml=$(SIGNOFF_RUNS)/column_sh/spec/values.csv
+	    signoff/column_sh.toml=$(SIGNOFF_RUNS)/column_sh/spec/values.csv \
+	    signoff/tx_driver.toml=$(SIGNOFF_RUNS)/tx_driver/spec/values.csv
 
 # dark and full-scale levels 4.5 standard deviations about their mean
 tails:
