@@ -23,13 +23,18 @@ Xline   near far 0 tx_row_line
 
 .control
 set num_threads=1
-save v(far) v(vtxh)
+save v(far) v(vtxh) i(vpix)
 tran 0.2n 800n 0 1n
 
 * ---------------------------------------------------------------- level
 meas tran far_end  find v(far)  at=601n
 meas tran vtxh_end find v(vtxh) at=601n
 let error_mv = (far_end - vtxh_end)*1e3
+
+* ---------------------------------------------------------------- tail
+* The line is settled by then, so VPIX carries the tail alone.
+meas tran ipix_high avg i(vpix) from=500n to=600n
+let tail_ua = -ipix_high*1e6
 
 * ---------------------------------------------------------------- settling
 * The last sample outside the 2 mV band before the falling edge ends the
@@ -39,5 +44,6 @@ let settle_ns = (vecmax(time*outside) - 100e-9)*1e9
 
 echo "error_mv = $&error_mv"
 echo "settle_ns = $&settle_ns"
+echo "tail_ua = $&tail_ua"
 .endc
 .end

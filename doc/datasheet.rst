@@ -82,8 +82,12 @@ is one hand-written SPICE subcircuit.
      - Csh = 1 pF, top (SHT), bottom-plate (SHB) and hold (SHH) switches
    * - tx_level
      - VTXH IBIAS VPIX VSS
-     - one per array, TX line driver's high rail from a tap of a poly
-       divider of VPIX, buffered onto 101 pF of MIM
+     - one per array, VTXH from a tap of a poly divider of VPIX, buffered
+       onto 101 pF of MIM
+   * - tx_driver
+     - D TX VTXH VPIX VSS
+     - one per row, a follower that copies VTXH onto the row's TX line
+       while D is high and charges it from VPIX, and a pull-down to VSS
 
 The supplies and references are given in the next table. VPIX and VDDA
 follow the corner's supply.
@@ -97,8 +101,8 @@ follow the corner's supply.
      - Use
    * - VPIX
      - 1.71 to 1.89 V
-     - pixel supply, reset drain, DRAIN high level, SF2 drain, tx_level, the
-       other pixel line drivers
+     - pixel supply, reset drain, DRAIN high level, SF2 drain, tx_level,
+       the TX row drivers and the other pixel line drivers
    * - VDDA
      - 1.71 to 1.89 V
      - column amplifier, S/H and their line drivers
@@ -119,7 +123,7 @@ follow the corner's supply.
      - OTA reference, one per column
    * - VTXH
      - 1.21 to 1.34 V, out
-     - from tx_level, the TX line driver's high rail
+     - from tx_level, TX's high level, to the tx_driver of every row
    * - IBIAS (tx_level)
      - 4 uA in
      - tx_level reference, one per array
@@ -231,9 +235,10 @@ X is precharged while FD still sits at its reset level, because SF1 pulls
 X down to the low DRAIN only while FD is above its threshold, and TX pulses
 with X isolated and DRAIN high. TX's high level VTXH comes from tx_level,
 a tap near 17/24 of VPIX that stays within 27 mV of VPIX - 0.525 V from
-1.71 to 1.89 V. TX then stays saturated at FD's side through the whole
-swing and still empties the photodiode, so the TX channel's charge does
-not follow FD's reset level.
+1.71 to 1.89 V, and each row's tx_driver copies it onto the row's TX
+line. TX then stays saturated at FD's side through the whole swing and
+still empties the photodiode, so the TX channel's charge does not follow
+FD's reset level.
 
 The next frame's photodiode reset runs under the current read, with its RST
 and TX edges in the row gaps (SEL low, no amplifier or S/H edge). It is
@@ -282,69 +287,106 @@ standard cells as line drivers.
 .. image:: frame_typical.png
    :width: 560
 
-3.1 TX level
+3.1 TX level and row drivers
 
-tx_level, one per array, sets VTXH, the high rail of the TX line driver. A
-tap of a divider of 24 equal res_high_po units (w = 0.69 um, l = 50 um,
-24.1 kohm each, with a short 2.1 kohm unit that cancels the buffer's
-systematic offset) is copied onto VTXH by an error amplifier. Its input pair
-is nfet_01v8_lvt 20/2 um in weak inversion on an 8 uA tail, its loads are
-pfet_01v8_lvt 4/2 um diodes, and its output stage is ten pfet_01v8_lvt
-source units against ten nfet_01v8 sink units, 40 uA standing and up to
-80 uA sourced at a TX edge. 28 stacked pairs of cap_mim_m3_1 and
-cap_mim_m3_2 plates, 101 pF in all, hold VTXH while the driver charges the
-array line. The block draws about 59 uA from VPIX with its 4 uA reference,
-shared by every column of the array, so the column power row leaves it out.
-A ratio tracks VPIX at every process corner, while a fixed drop made from a
-bench current would follow the poly sheet resistance by about 73 mV.
+The transfer pulses the TX line of every row at once. One tx_level serves
+an array of 1024 rows by 1024 columns, each row with its own tx_driver.
+The tile's TX capacitance is 20.4 to 24.5 fF (tx_load bench, extracted
+tile, 1 MHz), so a row of 1024 pixels carries 6.26 pF and the array
+6.4 nF. The benches drive one row as 6.5 pF on eight sections of metal1,
+0.3 um wide and 14.3 mm long, with the tile at the far end, and copy the
+current that the other 1023 rows' drivers draw from VTXH.
 
-The table gives VTXH against VPIX - 0.525 V and against TX's window, the
-levels where the full-scale reset residue stays within 0.2 mV of its least
-and the signal within 1% of its plateau (design notes, 1.19). The levels
-are from the tx_level bench (schematic) in the readout configuration at the
-corners and in the crossings configuration at the crossings (``make
-crossings``).
+tx_level sets VTXH. A tap of a divider of 24 equal res_high_po units
+(w = 0.69 um, l = 50 um, 24.1 kohm each, with a short 2.1 kohm unit that
+cancels the buffer's systematic offset) is copied onto VTXH by an error
+amplifier. Its input pair is nfet_01v8_lvt 20/2 um in weak inversion on
+an 8 uA tail, its loads are pfet_01v8_lvt 4/2 um diodes, and its output
+stage is ten pfet_01v8_lvt source units against ten nfet_01v8 sink units,
+40 uA standing. 28 stacked pairs of cap_mim_m3_1 and cap_mim_m3_2 plates,
+101 pF in all, hold VTXH against the drivers' input gates. The block
+draws about 59 uA from VPIX with its 4 uA reference, shared by every
+column of the array, so the column power row leaves it out. A ratio
+tracks VPIX at every process corner, while a fixed drop made from a bench
+current would follow the poly sheet resistance by about 73 mV.
+
+tx_driver copies VTXH onto its row's TX line while D is high. It is a
+follower whose nfet_01v8_lvt input pair (4/0.5 um) steers a 4.1 kohm
+res_high_po tail of 70 to 127 uA, switched by D, into a pfet_01v8_lvt
+mirror (40/1 um) that charges the line from VPIX. While D is low a PMOS
+switch turns the mirror off and an nfet_01v8 (4/0.15 um) holds the line
+at VSS. The line's charge comes from VPIX through the drivers, and VTXH
+sees only their gates. D is a 0 to VPIX control.
+
+The table gives VTXH against VPIX - 0.525 V, the TX line at the far pixel
+as the transfer ends, and TX's window, the levels where the full-scale
+reset residue stays within 0.2 mV of its least and the signal within 1%
+of its plateau (design notes, 1.19). The levels are from the tx_level and
+tx_array benches in the readout configuration at the corners and in the
+crossings configuration at the crossings (``make crossings``). Every lit
+photodiode gives up 99.9999% or more of its charge before TX falls (row
+tx_charge_moved, at least 99.9%).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 16 34
+   :widths: 28 14 16 14 28
 
    * - Condition
      - VTXH
      - Against the law
+     - TX at the pixel
      - Window
    * - typical (1.80 V, 27 C)
      - 1.275 V
-     - -0.01 mV
+     - +0.01 mV
+     - 1.271 V
      - 1.10 to 1.45 V
    * - slow_cold (1.71 V, -20 C)
-     - 1.212 V
+     - 1.211 V
      - +26.5 mV
+     - 1.204 V
      - 1.12 to 1.35 V
    * - fast_hot (1.89 V, 85 C)
      - 1.338 V
      - -26.6 mV
+     - 1.339 V
      - 1.14 to 1.54 V
    * - ff, 1.71 V, 85 C
      - 1.211 V
      - +25.9 mV
+     - 1.211 V
      - 1.11 to 1.41 V
    * - ss, 1.89 V, -20 C
      - 1.339 V
-     - -26.2 mV
+     - -26.1 mV
+     - 1.332 V
      - 1.19 to 1.49 V
 
-The nearest window edge is 91 mV below VTXH at slow_cold. Over 16 mismatch
-samples at typical the block's own spread is 1.65 mV rms and TX's threshold
-spread 15.3 mV rms, and their combined shift lies within -43.0 to +50.6 mV
-at three standard deviations (row tx_channel_mismatch, within 90 mV). At the
-TX rising edge with the benches' 2 pF line VTXH droops by 16 to 28 mV over
-the corners and the line is back within 0.5 mV of the static level by the
-end of the 0.5 us pulse, with no overshoot. VTXH comes within 1% of its
-level 15 to 35 ns after VPIX's ramp ends, in every ramp order, and never
-rises above it (``make power_up``). The loop's unity-gain frequency is 1.2
-to 1.3 MHz with 76 to 78 degrees of phase margin, from scratch runs with the
-loop opened at the feedback gate, which no bench keeps.
+The driver ends 8.0 mV below VTXH at slow_cold, 4.1 mV below at typical
+and 0.7 mV above at fast_hot, and the nearest window edge is 84 mV below
+the line at slow_cold. Over 16 mismatch samples at typical the line's
+error against the law less TX's threshold shift lies within -62.6 to
++42.3 mV at three standard deviations (row tx_channel_mismatch, within
+82 mV). As the 1024 drivers turn on, their input gates dip VTXH by 33 to
+48 mV for about 200 ns, and the line ends the 0.5 us pulse within 0.13 mV
+of its level after 5 us. A driver alone on its row line, with VTXH held on
+101 pF, settles within 2 mV in 236 to 296 ns (tx_driver configuration,
+extracted), where VPIX carries 70 to 127 uA of tail current once the line
+has settled. VTXH comes within 1% of its level 30 to 35 ns after VPIX's
+ramp ends, in every ramp order, and rises at most 0.13 mV above it
+(``make power_up``, with one tx_driver and the other 1023 rows' gate
+current). tx_level's loop has a unity-gain frequency of 1.2 to 1.3 MHz
+with 76 to 78 degrees of phase margin, from scratch runs with the loop
+opened at the feedback gate, which no bench keeps.
+
+The array's drivers draw 175 to 258 mA from VPIX at TX's rising edge
+(tx_level bench) and 71 to 130 mA while TX stays high, so VPIX must be
+sized for that current. tx_level should take VPIX from a branch of its
+own, because its level follows VPIX by 0.7. Per frame a driver draws 122 to 199 pC
+above tx_level's standing current, for its photodiode reset and transfer
+pulses, which is 0.05 to 0.09 uW at 243.8 frames per second. With one
+driver per column of a square array, that adds 0.07 uW to a column at
+typical, outside the column power row, which leaves out the line drivers.
 
 4 Electrical characteristics
 ============================
@@ -398,28 +440,34 @@ the readout run of CI on a fresh clone.
      - 3 sigma
      - 4.5 sigma
    * - Dark
-     - 1.248 V
-     - 1.157 to 1.340 V
-     - 1.112 to 1.385 V
+     - 1.258 V
+     - 1.143 to 1.372 V
+     - 1.085 to 1.430 V
    * - Full scale, 200 mV at the column
-     - 0.448 V
-     - 0.356 to 0.540 V
-     - 0.310 to 0.586 V
+     - 0.457 V
+     - 0.342 to 0.572 V
+     - 0.285 to 0.630 V
 
-The standard deviation is 30 mV, mostly SF2 against its replica. At 4.5
-sigma both ends stay inside the amplifier's 0.25 to 1.41 V range, by 25 mV
-at the dark end and 60 mV at full scale. The range's ends lie 5.3 standard
-deviations above the mean dark level and 6.5 below the mean full-scale
-level, so in single read fewer than 1e-7 of the pixels clip, for a Gaussian
-spread.
+The standard deviation is 38 mV, mostly SF2 against its replica. At 4.5
+sigma the full-scale end stays inside the amplifier's 0.25 to 1.41 V range
+by 35 mV, while the dark end passes 1.41 V by 20 mV. The range's ends lie
+4.0 standard deviations above the mean dark level and 5.4 below the mean
+full-scale level, so in single read about 3e-5 of the pixels would clip in
+the dark, for a Gaussian spread. Sixteen samples set the standard deviation
+only to about 18%. Another 16 samples of the same design (signoff sim,
+frame bench, typical, --seed 2) gave 35.4 mV about a mean of 1.230 V, which
+puts 1.41 V 5.1 standard deviations above the mean, and the design before
+the TX row drivers gave 30 mV in its CI run and 34.0 mV with --seed 2. The
+row drivers' devices change every sample's draw, so each of these is a
+separate set of samples.
 
-A 20 mV step in FD's reset level moves the output by at most 0.41 mV
+A 20 mV step in FD's reset level moves the output by at most 0.42 mV
 (slow_cold, full scale), against 0.6 mV. The transfer runs with TX
 saturated at FD's side, the sample switch is an nfet_01v8_lvt that passes
 X's reset level at every corner, and a 1 x 1 um MIM on FD dilutes FD's
 C(V) (design notes, 1.16 and 1.17). The reset_step bench reads a dark pixel,
 one near half swing and one at full scale, 226 to 227 mV at the column at
-every corner, and at the two supply crossings it reads 0.21 and 0.36 mV
+every corner, and at the two supply crossings it reads 0.22 and 0.36 mV
 (design notes, 7).
 
 5 Noise
@@ -502,29 +550,29 @@ setting up to the read's length).
      - slow_cold
      - fast_hot
    * - C_FD (extracted, with its MIM)
-     - 4.59 fF
-     - 5.51 fF
-     - 3.84 fF
+     - 4.58 fF
+     - 5.52 fF
+     - 3.83 fF
    * - Conversion gain at FD
-     - 34.9 uV/e-
-     - 29.1 uV/e-
+     - 35.0 uV/e-
+     - 29.0 uV/e-
      - 41.8 uV/e-
    * - Conversion gain at the pixel output
      - 25.8 uV/e-
      - 21.3 uV/e-
-     - 30.8 uV/e-
+     - 30.9 uV/e-
    * - Read noise at 85 C
      - 14.2 e- (366.3 uV)
      - 16.2 e- (344.4 uV)
      - 12.6 e- (388.7 uV)
    * - Charge at 200 mV of pixel output
-     - 7750 e-
-     - 9390 e-
-     - 6490 e-
+     - 7740 e-
+     - 9400 e-
+     - 6480 e-
    * - Linear swing
      - 14000 e- (361 mV)
-     - 12800 e- (272 mV)
-     - 11800 e- (362 mV)
+     - 12800 e- (271 mV)
+     - 11700 e- (362 mV)
    * - Dynamic range at the pixel output
      - 59.9 dB
      - 57.9 dB
@@ -604,9 +652,12 @@ so each column's readout lies in a slice 28 um wide, two pixel pitches. The
 slice holds the column's sink with its own VREF replica and bias branch, the
 amplifier's capacitor network, its OTA and the S/H, stacked in that order
 from the array edge. The pixel tile and the four leaves of the slice are
-drawn by Magic Tcl scripts from the kit's device generators. Each is clean
-in KLayout's DRC deck and in Magic's full rules and matches LVS in its own
-configuration, and each leaf's own row runs on its extracted netlist. The
+drawn by Magic Tcl scripts from the kit's device generators, and so is the
+TX row driver, one pixel row (14.0 um) high, with its VSS rail on the bottom
+edge and VPIX on the top edge for rows placed flipped one above the next.
+No abutment of two driver rows has been run. Each block is clean in
+KLayout's DRC deck and in Magic's full rules and matches LVS in its own
+configuration, and each one's own row runs on its extracted netlist. The
 table gives their sizes, read from the GDS that ``make layout`` writes.
 
 .. list-table::
@@ -636,6 +687,10 @@ table gives their sizes, read from the GDS that ``make layout`` writes.
    * - column slice, the four leaves stacked
      - 28.0 x 181.0 um
      - 5069 um2
+   * - tx_driver, one per row
+     - 34.1 x 14.0 um
+     - input pair interdigitated (A A B B B B A A) and mirror in two-finger
+       units (A B B A A B B A), each with dummies
 
 Each pixel has C2 (Y) and C1 (VSS) as two top plates on one shared metal3
 plate (X), the row lines on metal1 under the plate with a VSS shield on
@@ -661,6 +716,9 @@ threshold shifts match.
    :width: 360
 
 .. image:: layout_column_sh.png
+   :width: 360
+
+.. image:: layout_tx_driver.png
    :width: 360
 
 9 Real-number model

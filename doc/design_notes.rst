@@ -351,6 +351,27 @@ Each entry gives the failure seen in simulation, its cause and the fix.
    at reltol = 1e-4, and rows pedestal_step_limit and gain_step_limit hold
    the difference that TMAX makes at the shortest exposure.
 
+1.22 TX lines of the whole array
+   Every bench drove TX from a kit buf_4 on tx_level's rail into 2 pF,
+   while the transfer pulses every TX row of the array at once. The tile's
+   TX is 20.4 to 24.5 fF (tx_load bench), so a row of 1024 pixels carries
+   6.26 pF and a 1024 x 1024 array 6.4 nF, about 8 nC at each rising edge
+   against tx_level's 101 pF and 80 uA. The buffer also pulls up through a
+   PMOS whose gate drive is VTXH itself. With the array's 1024 rows on the
+   rail, each behind its own buf_4, VTXH fell by 0.41 to 0.96 V, TX at the
+   far pixel stayed below 20 mV and no photodiode charge moved at any
+   corner (tx_array bench, signoff sim at the three corners, before the
+   fix). Each row now has a tx_driver, a follower of VTXH that draws the
+   line's charge from VPIX, and tx_level sets the level alone. A tail
+   current mirrored from tx_level's reference diode was tried first
+   (scratch runs): the 1024 tails' drain coupling kicked that shared gate
+   line, which recovered over tens of microseconds through one 4 uA diode,
+   and the line ended the pulse 8 mV low at typical. A res_high_po tail in
+   each driver removed the shared line. The followers' input gates still
+   take their channel charge from VTXH as they turn on, which dips VTXH by
+   37 to 58 mV for about 200 ns, so the input pair stays at 4/0.5 um, where
+   8/0.5 um nearly doubled the dip.
+
 2 Column amplifier and OTA
 ==========================
 
@@ -553,15 +574,15 @@ tile. The row is a stretch row, printed as missed.
 fast_hot with both supplies at 1.71 V, at slow_cold with both at 1.89 V,
 with ss transistors against low passives (1.71 V, -20 C) and with ff
 transistors against high passives (1.89 V, 85 C). The tile and every leaf
-of the column slice are extracted, and tx_level is a schematic. Every row
-limit is met at every crossing. The table gives the figures of the last
-run, made after the transfer order of 1.16 and the front end of 1.17.
+of the column slice and the TX row driver are extracted, and tx_level is a
+schematic. Every row limit is met at every crossing. The table gives the
+figures of the last run, made after the TX row drivers of 1.22.
 
 =====================  ==========  ============  ============  ============  ============  ========
 Figure                 slow_cold   ff, 1.71 V,   ss, 1.89 V,   ss, low       ff, high      Limit
                                    85 C          -20 C         passives      passives
 =====================  ==========  ============  ============  ============  ============  ========
-chain_gain, V/V        0.7324      0.7278        0.7431        0.7239        0.7468        >= 0.50
+chain_gain, V/V        0.7326      0.7277        0.7432        0.7239        0.7466        >= 0.50
 settle_ns              748.9       650.3         725.6         594.4         815.3         <= 1000
 phase_margin_deg       102.8       93.9          100.2         98.6          97.0          >= 60
 sh linearity, mV       0.0032      0.0028        0.0032        0.0039        0.0021        <= 0.3
@@ -576,25 +597,27 @@ configuration, as the next table shows.
 Figure                        ff, 1.71 V,     ss, 1.89 V,     Limit
                               85 C            -20 C
 ============================  ==============  ==============  ===============
-reset_rejection, mV           0.209           0.358           <= 0.6
-full-scale signal, mV         222.8           230.8           >= 210
-dark pedestal, 5 settings     +3.9 to +5.8    -4.5 to -3.2    -10 to +10
+reset_rejection, mV           0.218           0.364           <= 0.6
+full-scale signal, mV         222.8           230.7           >= 210
+dark pedestal, 5 settings     +0.7 to +2.6    -5.5 to -4.3    -10 to +10
 gain change, %                -0.03 to 0.00   -0.05 to 0.00   -1 to +1
-VTXH, V                       1.2109          1.3388          1.11 to 1.41,
-                                                              1.19 to 1.49
+VTXH, V                       1.2109          1.3388
 VTXH against the law, mV      +25.9           -26.1           -27 to +27
-VTXH droop at a TX edge, mV   25.0            20.7
+VTXH dip at a TX edge, mV     44.8            34.3
+TX at the far pixel, V        1.2106          1.3317          1.11 to 1.41,
+                                                              1.19 to 1.49
+charge moved, %               100.0           100.0           >= 99.9
 ============================  ==============  ==============  ===============
 
 ``make power_up`` ramps VPIX, VDDA and VCLAMP from 0 V in 10 us each, in
 all six orders, on the tile, two sinks, one amplifier, one S/H and
-tx_level with its TX driver, at typical, fast_hot and the two supply
+tx_level with one tx_driver, at typical, fast_hot and the two supply
 crossings. The figure is the largest forward current of any of the 56 pixel
 junctions, read from the kit devices' ibd and ibs (gmin included). It is
 0.013 pA at typical, 0.27 pA at fast_hot, 0.26 pA at ff, 1.71 V, 85 C and
 0.014 pA at ss, 1.89 V, -20 C, in the clamp drain, and no pixel node falls
-below ground. VTXH comes within 1% of its level 15 to 35 ns after VPIX's
-ramp ends and never rises above it. With the clamp well on VPIX (a scratch
+below ground. VTXH comes within 1% of its level 30 to 35 ns after VPIX's
+ramp ends and rises at most 0.13 mV above it. With the clamp well on VPIX (a scratch
 copy) the same bench showed 496 uA per clamp junction, which is finding D7.
 
 8 Layout

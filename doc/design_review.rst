@@ -359,3 +359,9 @@ requirement was eased.
      - verification gap
      - Every bench's charges scale by (C_FD + C_added)/C_FD at the corner.
      - reset_step prints each pixel's signal, 226 to 227 mV at full scale
+   * - D39
+     - The transfer pulses the array's 1024 TX rows, 6.4 nF, at once, but
+       tx_level's rail fed one 2 pF line, and no charge moved.
+     - blocks the transfer
+     - One tx_driver follower per row, charging from VPIX.
+     - tx_array bench, row tx_charge_moved
