@@ -54,7 +54,7 @@ Vread   read   0 PWL(0 0 1.045u 0 {1.045u+1n} 1 {t_free} 1 {t_free+1n} 2 {t_fdr}
 +                       {t_az1} 6 {t_az1+1n} 7)
 
 * ---------------------------------------------------------------- line drivers
-* from VSS to VPIX behind 1 kohm, TX from the tx_level rail
+* from VSS to VPIX behind 1 kohm, TX through its row driver
 Brst    rst_d  0 V = v(vpix)*v(s_rst)
 Btx     tx_d   0 V = v(vpix)*v(s_tx)
 Bdr     dr_d   0 V = v(vpix)*v(s_dr)

@@ -1,6 +1,6 @@
-tx_level - TX high rail against VPIX - 0.525 V, with its droop and spread
+tx_level - TX high level against VPIX - 0.525 V, with the row line and its spread
 * ----------------------------------------------------------------------------
-* tx_level.sp - TX high rail level, droop and spread
+* tx_level.sp - TX high level, row line and spread
 * ----------------------------------------------------------------------------
 
 * photodiode reset 0.02-1.02 us, transfer 5.98-6.48 us, and a pulse of 5 us

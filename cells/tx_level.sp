@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* tx_level.sp - TX line high rail, tracking VPIX
+* tx_level.sp - TX high level, tracking VPIX
 * ----------------------------------------------------------------------------
 
 .subckt tx_level VTXH IBIAS VPIX VSS
@@ -77,9 +77,9 @@ XMsnk9  VTXH  DSINK VSS  VSS  sky130_fd_pr__nfet_01v8     w=2  l=4 ad=0.58 as=0.
 XMsnk10 VTXH  DSINK VSS  VSS  sky130_fd_pr__nfet_01v8     w=2  l=4 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------- decoupling
-* 28 stacked pairs of 30 um plates give 101 pF, so a 2 pF line charged to
-* 1.3 V takes about 25 mV from VTXH at its edge. Each pair shares its met4
-* plate on VTXH, with met3 and met5 on VSS.
+* 28 stacked pairs of 30 um plates give 101 pF, which holds VTXH while the
+* 1024 row drivers' input gates take their channel charge at a TX edge.
+* Each pair shares its met4 plate on VTXH, with met3 and met5 on VSS.
 XCa1   VTXH VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, the generator's largest plate
 XCb1   VSS  VTXH sky130_fd_pr__cap_mim_m3_2 w=30 l=30  $ stacked over XCa1
 XCa2   VTXH VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -53,7 +53,7 @@ Vs_sel1 s_sel1 0 PWL(0 0 11.66u 0 {11.66u+edge} 1 15.54u 1 {15.54u+edge} 0)
 
 * ---------------------------------------------------------------- line drivers
 * Drivers swing from VSS to their rail (VPIX, ripple included) behind 1 kohm,
-* TX from the tx_level rail.
+* TX through its row driver.
 Brst    rst_d  0 V = v(rstrail)*v(s_rst)
 Btx     tx_d   0 V = v(vpix)*v(s_tx)
 Bdr     dr_d   0 V = v(vpix)*v(s_dr)
@@ -68,8 +68,8 @@ Rcalb   calb_d calb   1k
 Rsel0   sel0_d sel0   1k
 Rsel1   sel1_d sel1   1k
 
-* TX through the kit buffer on the tx_level rail, which has its own VPIX
-* source with the same ripple
+* TX through tx_level and one row driver on an array row, which have their
+* own VPIX source with the same ripple
 .include $ROOT/benches/models/line_drivers.sp
 Vpixtx  vpixtx_s 0 SIN({vpix} {rip} 1meg 0 0 {rphase})
 Rpixtx  vpixtx_s vpixtx 0.5
