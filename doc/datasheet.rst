@@ -864,7 +864,7 @@ project, which must then fail the named row.
      - sequencer_bench
 
 The stretch row droop stays missed after three recorded attempts, with a
-best figure of 13.7 mV against 1 mV (15.8 mV at fast_hot in the last run).
+best figure of 13.7 mV against 1 mV (15.9 mV at fast_hot in the last run).
 
 ``make crossings`` and ``make power_up`` ran once outside CI on the sources
 of the last CI run. Every row is met at the five crossings, and the front
