@@ -9,13 +9,13 @@
 * D is low the follower has no current and the line is held at VSS.
 
 * ---------------------------------------------------------------- enable
-XMinvp DB   D    VPIX VPIX sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMinvn DB   D    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+XMinvp DB   D    VPIX VPIX sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ drives XMpd's gate alone
+XMinvn DB   D    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58  $ releases XMpd within a few ns
 
 * ---------------------------------------------------------------- tail
 * A resistor sets the tail, 70 to 127 uA over the corners, so the
 * array shares no bias line that 1024 tails would kick at each edge.
-XRtail TAILS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.5            $ 4.1 kohm
+XRtail TAILS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.5            $ 4.1 kohm, slews 6.5 pF in about 0.1 us
 XMen   TAIL D    TAILS VSS sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ under 20 mV at the tail current
 
 * ---------------------------------------------------------------- follower
