@@ -604,7 +604,10 @@ The amplifier drives Csh = 1 pF plus Cf (1 - beta) and wiring, about
 1.3 pF, with the S/H in track and a 50 fF next stage. The step response
 below is the settle bench at typical, with the OTA, the network and the S/H
 extracted (the readout run of CI on a fresh clone). The output settles to
-within 0.8 mV of a 0.8 V step in 686 ns.
+within 0.8 mV of a 0.8 V step in 686 ns. The bench drives VREF from a
+source through 10 kohm and holds the S/H in track from the start. In the
+chip VREF comes from the column's replica follower and the S/H joins the
+output just after INREF closes, and both lengthen the settling.
 
 .. image:: amp_step.png
    :width: 480
@@ -614,6 +617,10 @@ and current injection, in the reset phase (beta = 1) and the amplify phase.
 The plot is the amp_loop bench at typical in the same run. The loop's DC
 gain is 69.9 dB, and the unity-gain frequencies are 8.16 MHz in reset and
 2.05 MHz in amplify, with 98.2 degrees of phase margin in the worse phase.
+The bench holds the S/H in track in both phases. In the reset phase as
+sequenced the S/H is in hold and off the amplifier output, so the loop
+crosses unity at a higher frequency with less phase margin than these
+figures.
 The drawn OTA alone gives 71.3 to 73.9 dB and 9.0 to 10.8 MHz into 1.3 pF
 over the corners (ota configuration, extracted).
 

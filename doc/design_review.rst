@@ -365,3 +365,9 @@ requirement was eased.
      - blocks the transfer
      - One tx_driver follower per row, charging from VPIX.
      - tx_array bench, row tx_charge_moved
+   * - D40
+     - The amplifier's settling and phase-margin benches hold the S/H in
+       track and drive VREF from a source, unlike the sequence.
+     - documentation gap
+     - The datasheet and README say so beside the figures.
+     - reading datasheet section 6 and README section 2

@@ -125,8 +125,11 @@ at every corner and crossing. Every bench drives TX as one row of a
 tile at its far end, while the other 1023 rows pulse with it. The array's
 drivers draw 175 to 258 mA from VPIX at TX's rising edge (tx_level bench),
 and a driver's share of a column's power is 0.07 uW at typical, outside the
-column power row. The 4.5 sigma mismatch levels, the figures in electrons
-and decibels and the noise budget are in the datasheet.
+column power row. amp_settling and amp_phase_margin come from benches that
+hold the S/H in track throughout and drive VREF from a bench source, so the
+amplifier as sequenced settles later and has less phase margin than these
+figures and margins give. The 4.5 sigma mismatch levels, the figures in
+electrons and decibels and the noise budget are in the datasheet.
 
 A sensor designer compares the figures in the next table, from the same run
 (model bench for C_FD and the chain gain, noise and swing benches) and from
