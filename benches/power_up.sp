@@ -6,7 +6,8 @@ power_up - supply ramps in each of the six orders, junction and supply currents,
 * VPIX, VDDA and VCLAMP each ramp from 0 V in 10 us, one after the other.
 * Order 1 to 6: PDC, PCD, DPC, DCP, CPD, CDP (P = VPIX, D = VDDA, C = VCLAMP).
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* the kit's standard cells and the TX row line, as the other benches have them
+.include $ROOT/benches/models/line_drivers.sp
 
 .param order    = 1
 .param vclamp   = 1.40
@@ -67,12 +68,10 @@ Xsht    0     0 0 vdrva vdrva sht    sky130_fd_sc_hd__buf_4
 Xshb    0     0 0 vdrva vdrva shb    sky130_fd_sc_hd__buf_4
 Xshh    vdrva 0 0 vdrva vdrva shh    sky130_fd_sc_hd__buf_4
 
-* ---------------------------------------------------------------- TX level and row driver
-* The other 1023 rows' drivers draw their gate current from VTXH through F.
-Xtxl    vtxh  ibtxl vtxp 0 tx_level
-Vtxrow  vtxh  vtxrow 0
-Ftxrows vtxh  0 Vtxrow 1023
-Xtx     0     tx vtxrow vtxp 0 tx_driver
+* ---------------------------------------------------------------- TX level and row
+* tx_level, one row driver and its row line, with the other 1023 rows' gate
+* current drawn from VTXH
+Xtx     0     tx vtxh ibtxl vtxp 0 tx_line
 
 * ---------------------------------------------------------------- photodiodes, dark
 .include $ROOT/benches/models/ppd.sp

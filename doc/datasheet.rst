@@ -374,10 +374,10 @@ of its level after 5 us. A driver alone on its row line, with VTXH held on
 extracted), where VPIX carries 70 to 127 uA of tail current once the line
 has settled. VTXH comes within 1% of its level 30 to 35 ns after VPIX's
 ramp ends, in every ramp order, and rises at most 0.13 mV above it
-(``make power_up``, with one tx_driver and the other 1023 rows' gate
-current). tx_level's loop has a unity-gain frequency of 1.2 to 1.3 MHz
-with 76 to 78 degrees of phase margin, from scratch runs with the loop
-opened at the feedback gate, which no bench keeps.
+(``make power_up``, with one tx_driver, its row line and the other 1023
+rows' gate current). tx_level's loop has a unity-gain frequency of 1.2 to
+1.3 MHz with 76 to 78 degrees of phase margin, from scratch runs with the
+loop opened at the feedback gate, which no bench keeps.
 
 The array's drivers draw 175 to 258 mA from VPIX at TX's rising edge
 (tx_level bench) and 71 to 130 mA while TX stays high, so VPIX must be

@@ -611,8 +611,8 @@ charge moved, %               100.0           100.0           >= 99.9
 
 ``make power_up`` ramps VPIX, VDDA and VCLAMP from 0 V in 10 us each, in
 all six orders, on the tile, two sinks, one amplifier, one S/H and
-tx_level with one tx_driver, at typical, fast_hot and the two supply
-crossings. The figure is the largest forward current of any of the 56 pixel
+tx_level with one tx_driver and its row line, at typical, fast_hot and the
+two supply crossings. The figure is the largest forward current of any of the 56 pixel
 junctions, read from the kit devices' ibd and ibs (gmin included). It is
 0.013 pA at typical, 0.27 pA at fast_hot, 0.26 pA at ff, 1.71 V, 85 C and
 0.014 pA at ss, 1.89 V, -20 C, in the clamp drain, and no pixel node falls
